@@ -1,0 +1,28 @@
+* lna noise figure in high-gain mode
+.include fixture.spice
+.include ../circuit/lna.spice
+
+vsupply vdd 0 {vdd}
+xreference vdd irefo reference
+viref irefo iref 0
+
+vmode hgb 0 0
+xdrive hg hgb vdd 0 sg13g2_inv_1
+
+* the source resistor is held at 290 K at every corner
+vsource src 0 dc 0 ac 1
+rsource src single 100 temp=16.85
+xbalun single inp inn 0 balun
+
+xdut inp inn outp outn hg iref vdd 0 lna
+cloadp outp 0 150f
+cloadn outn 0 150f
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(outp,outn) vsource lin 21 1.9e9 2.1e9
+setplot noise1
+wrdata noise.data inoise_spectrum
+.endc
+.end

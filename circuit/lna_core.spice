@@ -1,0 +1,14 @@
+* drawn core of the lna, everything but the coils
+.include bias_mirror.spice
+.include input_pair.spice
+.include cascode_pair.spice
+.include output_tank.spice
+.include mode_switch.spice
+
+.subckt lna_core gp gn sp sn outp outn hg iref vdd vss
+xbias iref vb rsw vss bias_mirror
+xinput gp gn g1p g1n sp sn xp xn vb vss input_pair
+xcascode xp xn outp outn iref vcasb vss cascode_pair
+xtank outp outn vdd vss output_tank
+xmode hg iref vcasb rsw outp outn vdd vss mode_switch
+.ends lna_core

@@ -1,0 +1,35 @@
+import math
+
+import numpy as np
+
+from measure.common import BOLTZMANN, T0, MeasureError, finite_float, main, read_table, run_folder
+
+
+def measure(parser, argv):
+    parser.add_argument("--source-ohms", type=finite_float, required=True)
+    parser.add_argument("--at", type=finite_float, default=2e9)
+    parser.add_argument("--name", default="nf_hg_db")
+    arguments = parser.parse_args(argv)
+    if arguments.source_ohms <= 0:
+        raise MeasureError(f"--source-ohms must be positive, not {arguments.source_ohms:g}")
+    folder = run_folder(arguments)
+
+    table = read_table(folder, "noise.data", "frequency")
+    frequency = table.scale
+    spectrum = table.real("inoise_spectrum")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{table.path}: frequency repeats")
+    if not frequency[0] <= arguments.at <= frequency[-1]:
+        raise MeasureError(
+            f"{table.path}: {arguments.at:.6g} Hz outside the data, {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
+
+    # the spectrum is interpolated, then squared
+    density = float(np.interp(arguments.at, frequency, spectrum))
+    if density == 0:
+        raise MeasureError(f"{table.path}: inoise_spectrum is zero at {arguments.at:.6g} Hz")
+    source = 4 * BOLTZMANN * T0 * arguments.source_ohms
+    return [(arguments.name, 10 * math.log10(density ** 2 / source))]
+
+
+if __name__ == "__main__":
+    main("measure.noise", measure)

@@ -1,0 +1,83 @@
+# Measurement commands
+
+The measure package turns the vectors that a testbench writes into the figures that signoff judges. Each testbench deck runs in its own run folder and writes its vectors there with wrdata. A post command then runs from the project root, reads those files and prints each figure on its own line as `name = value` (%.6g). Nothing else is printed on stdout. When a figure can't be made, the command prints one line on stderr and exits with status 1.
+
+    python3 -m measure.sparam [FOLDER]
+
+The run folder is the optional first argument and defaults to $SIGNOFF_DIR. The reader, the windows and the fits are shared in measure/common.py, and each command is a short module beside it.
+
+## Commands
+
+| Command | File | Vectors | Figures |
+|---|---|---|---|
+| measure.sparam | sparam_hg.data, sparam_lg.data | frequency; s_1_1, s_2_1, s_1_2, s_2_2 complex | s11_M_db, k_min_M, delta_max_M for M in hg, lg |
+| measure.noise | noise.data | frequency; inoise_spectrum (V/sqrt(Hz)) | nf_hg_db, or the name given by --name |
+| measure.function | function.data | time; vin, vout, outp, outn, hg, gate | gain_w1_db, gain_w2_db, ..., margin_db, swing_max_v |
+| measure.power | power.data | time; vdd, ivdd, iref, hg, gate, vdsp, vdsn | power_hg_mw, power_lg_mw, current_ratio, vds_m1_min_v, core_per_iref_hg, core_per_iref_lg |
+| measure.startup | startup.data | time; gate, and vdd_C, gp_C, gn_C, iref_C, ivdd_C for each case C | overshoot_mv, settle_error_pct |
+
+| Command | Option | Default | Meaning |
+|---|---|---|---|
+| measure.noise | --source-ohms | none, required | resistance of the input source (100 in the testbench) |
+| measure.noise | --at | 2e9 | frequency of the figure in Hz |
+| measure.noise | --name | nf_hg_db | name of the printed figure |
+| measure.function | --frequency | 2e9 | tone frequency in Hz |
+| measure.function | --limit MODE=DB | none | gain limit of a mode, given once for each mode (hg=14, lg=8) |
+
+## Figures
+
+s11_M_db is the largest 20 log10 |S11| from 1.9 to 2.1 GHz, edges included. k_min_M is the least Rollett K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|) and delta_max_M the largest |Delta| = |S11 S22 - S12 S21|, both from 0.1 to 10 GHz. Only sweep points are used, so each band must contain at least one point, and the sweep must reach both edges of it.
+
+The noise figure is 10 log10(v^2 / (4 k T0 R)) with T0 = 290 K, where v is inoise_spectrum interpolated linearly at --at and R is --source-ohms. The input source's own resistor must therefore be at 290 K and be the only source resistance.
+
+In function.data, vin and vout are resampled in each window onto a uniform grid of at least 32 points a period. An offset, a sine and a cosine at the tone frequency are fitted by least squares, and the gain is 20 log10 of the ratio of the output and input amplitudes. margin_db is the least gain minus its mode's limit over all windows. swing_max_v is the largest deviation of outp or outn from its own time-weighted mean in the same window.
+
+In power.data, the means of vdd (ivdd + iref), ivdd + iref, ivdd and iref are taken over each window. power_M_mw is the largest power over the windows of mode M. current_ratio divides the largest low-current draw by the least high-gain draw, which is its worst pairing. core_per_iref_M is mean ivdd over mean iref, halved, and the largest over the mode's windows. vds_m1_min_v is the least sample of vdsp or vdsn inside any window. Currents are positive into the amplifier.
+
+In startup.data, the cases are found from the suffixes of the vectors named vdd_, gp_, gn_, iref_ and ivdd_ (early and late, for example). overshoot_mv is the largest value of max(gp_C, gn_C, iref_C) over the whole run, less the settled supply (the mean of vdd_C in the final window), over every case. It reads 0 when that is never positive, so a bias that exists while the supply is still low counts only where it rises above the settled rail. settle_error_pct is the largest over the cases of |mean ivdd_C in the check window - mean ivdd_C in the final window| / mean ivdd_C in the final window.
+
+## Windows
+
+A window is a maximal run of samples with gate at or above 0.5. Its mode is hg when the hg vector, interpolated at the middle time of the window, is above half of the largest hg in the file, and lg otherwise. Means are time-weighted over the samples of the window by the trapezoid rule. In startup.data, gate is 1 in the check window and 2 in the final window. A window's kind is its gate level at its middle sample, so a sample that falls on the edge of the final window's gate joins that window.
+
+## File format
+
+The testbench writes each file as follows.
+
+    set wr_singlescale
+    set wr_vecnames
+    wrdata NAME.data vector1 vector2 ...
+
+ngspice 45 then writes one header line and one line for each point. The header holds the scale name (frequency or time) followed by the vector names, each written as a space and the name padded to 15 characters. A longer name is followed by one space only. Each data line holds the values in the same order, each written as `% .8e` followed by a space. A real vector takes one column. A complex vector takes two, its real and imaginary parts, and its name appears twice in the header. In .ac and .sp files the scale frequency still takes a single column. Names are compared in lower case, so S_1_1 and s_1_1 are the same vector.
+
+    frequency       s_1_1           s_1_1           s_2_1           s_2_1          
+    1.00000000e+08  2.00000000e-01  0.00000000e+00  4.00000000e-01  0.00000000e+00 
+
+Without wr_singlescale the scale is repeated before every vector, and without wr_vecnames there is no header line. The reader rejects both.
+
+## Failures
+
+Every command exits with status 1, and prints no figure, when any of the following holds:
+- The run folder, a file or a vector is missing, or a vector is real where a complex one is needed (or the reverse).
+- A line has the wrong number of fields, or a field is not a number.
+- A value is nan or inf, or the scale decreases.
+- A band or frequency lies outside the data, or a window is too short.
+- A figure comes out as nan or inf.
+
+The commands add these failures of their own.
+
+| Command | Fails when |
+|---|---|
+| measure.sparam | either mode's file is missing, or \|S12 S21\| is zero in the stability span |
+| measure.noise | --at lies outside the data, or --source-ohms is not positive |
+| measure.function | there is no window, a mode named in --limit has no window, a window's mode has no limit, or a window holds fewer than 10 periods |
+| measure.power | either mode has no window, or a window's mean ivdd or iref is not positive |
+| measure.startup | the check or final window is missing or appears more than once, no case is found, a case lacks one of its five vectors, or a case's final mean ivdd is not positive |
+
+## Tests
+
+The tests are under tests/ (test_measure_*.py, with decks in tests/cases/measure_*.sp) and run in about 20 seconds.
+
+    build/venv/bin/python -m pytest tests/test_measure_*.py
+
+ngspice must be on the path. Two tests run it on resistive pads between 100 ohm differential ports, whose S-parameters and noise figure are known by hand, and one checks the wrdata layout above. The others write their own data in the wrdata layout to a temporary folder.
