@@ -39,36 +39,41 @@ device is sg13_lv, every resistor rppd and every capacitor cap_cmim.
 ## Results
 
 Worst value over the corners tt, slow_cold, slow_hot and fast_cold (and 16 mismatch samples for
-function_tt), from `signoff run signoff/lna.toml` on the schematic. The core is not drawn yet, so no
-figure comes from an extracted layout, and none from the model.
+function_tt), from `signoff run signoff/lna.toml` on the schematic, as .ci/run ran it on a clean
+clone on 2026-12-23 (SIGNOFF OPEN). The core is not drawn yet, so no figure comes from an
+extracted layout, and none from the model.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| gain_hg | at least 14 dB | 17.23 dB | slow_hot | schematic |
-| nf_hg | at most 4.0 dB | 2.72 dB | slow_hot | schematic |
-| nf_hg_stretch | at most 3.0 dB at tt | 2.26 dB | tt | schematic |
-| gain_lg | at least 8 dB | 12.34 dB | fast_cold | schematic |
+| gain_hg | at least 14 dB | 17.29 dB | slow_hot | schematic |
+| nf_hg | at most 4.0 dB | 2.69 dB | slow_hot | schematic |
+| nf_hg_stretch | at most 3.0 dB at tt | 2.25 dB | tt | schematic |
+| gain_lg | at least 8 dB | 12.31 dB | fast_cold | schematic |
 | iip3_lg | at least -14 dBm | not measured (model not built) | | |
-| s11_hg | at most -8 dB | -12.00 dB | fast_cold | schematic |
-| s11_lg | at most -8 dB | -11.17 dB | slow_hot | schematic |
-| k_hg, k_lg | above 1 | 47.96, 90.21 | tt, slow_hot | schematic |
+| s11_hg | at most -8 dB | -12.01 dB | fast_cold | schematic |
+| s11_lg | at most -8 dB | -11.33 dB | slow_hot | schematic |
+| k_hg, k_lg | above 1 | 47.70, 89.24 | tt, slow_hot | schematic |
 | delta_hg, delta_lg | below 1 | 0.929, 0.913 | slow_cold, slow_hot | schematic |
-| power_hg | at most 10 mW at tt | 8.36 mW | tt | schematic |
-| power_lg | at most 5 mW at tt | 4.62 mW | tt | schematic |
-| function_tt | margin at least 0 dB | 3.32 dB | tt, mismatch | schematic |
-| function | margin at least 0 dB | 2.62 dB | slow_hot | schematic |
+| power_hg | at most 10 mW at tt | 8.47 mW | tt | schematic |
+| power_lg | at most 5 mW at tt | 4.66 mW | tt | schematic |
+| function_tt | margin at least 0 dB | 3.34 dB | tt, mismatch sample 10 | schematic |
+| function | margin at least 0 dB | 2.69 dB | slow_hot | schematic |
 | model_gain_hg, model_gain_lg | within 1 dB | not measured (model not built) | | |
-| current_ratio | at most 0.6 | 0.564 | slow_hot | schematic |
-| vds_m1_min | at least 0.2 V | 0.215 V | fast_cold | schematic |
+| current_ratio | at most 0.6 | 0.561 | slow_hot | schematic |
+| vds_m1_min | at least 0.2 V | 0.213 V | fast_cold | schematic |
 | startup_overshoot | at most 50 mV | 0 mV | every corner | schematic |
 | startup_settle | at most 2 % | 0.0004 % | slow_hot | schematic |
 | swing_max | at most 0.3 V | 0.058 V | fast_cold | schematic |
 
-The cross-coupling comparison (`make crosscouple`, tt, schematic) gives 17.85 dB and 2.26 dB NF
-with the coupling, against 18.70 dB and 2.27 dB with the same capacitors taken from the opposite
+The cross-coupling comparison (`make crosscouple`, tt, schematic) gives 17.87 dB and 2.25 dB NF
+with the coupling, against 18.72 dB and 2.26 dB with the same capacitors taken from the opposite
 source to vss. The cascodes carry 2.6 % and 2.3 % of the output noise. At this size the coupling
 costs 0.85 dB of gain and buys no noise figure, because the capacitance it adds at node x
 outweighs its gain in transconductance.
+
+Run time (R7 of the design review): one `function` run at tt takes 21 s on one core
+(`signoff sim signoff/lna.toml function --corner tt --samples 0`), and the whole `.ci/run` on a
+clean clone took 2 min 0 s on 8 cores, of which `signoff run` took about 90 s.
 
 ## Blocks
 
