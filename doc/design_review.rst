@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by readers who had no part in it. Each finding
 below gives the failing case they showed, its severity, the fix taken into the plan and the
 test or run that covers it. A finding whose test belongs to a part that is not built yet names
-the row of ``signoff/pending`` that stands for it.
+the row of ``signoff/pending`` that stands for it. The figures in the failing cases are hand
+estimates from reading the plan, not simulated; C1 came from a second reading of the plan. The
+figures of the runs that cover each case stand in the README, with the run that made them.
 
 .. list-table::
    :header-rows: 1

@@ -32,7 +32,7 @@ device is sg13_lv, every resistor rppd and every capacitor cap_cmim.
 | inp, inn | input | RF input, 100 ohm differential, DC-isolated inside |
 | outp, outn | output | RF output, DC at vdd through the load coils, each loaded by 150 fF |
 | hg | input | mode: 1 is high gain, 0 is low current (CMOS level) |
-| iref | input | 100 uA bias reference into the IP; the pin sits at vcas, 0.92 V at slow_cold in high-gain mode |
+| iref | input | 100 uA bias reference into the IP; the pin sits at vcas, 0.92 V at slow_cold in high-gain mode (schematic, `startup` bench of the sign-off run below) |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | ground and substrate |
 
