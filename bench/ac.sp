@@ -1,4 +1,4 @@
-* lna voltage gain in both modes
+* lna voltage gain and band tilt in both modes
 .include fixture.spice
 .include ../circuit/lna.spice
 
@@ -21,14 +21,19 @@ cloadp outp 0 150f
 cloadn outn 0 150f
 
 .control
-ac lin 21 1.9e9 2.1e9
-let gain = vdb(outp,outn) - vdb(inp,inn)
-meas ac gain_hg_db find gain at=2e9
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(inn) v(outp) v(outn)
+ac lin 41 1.8e9 2.2e9
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+wrdata ac_hg.data vin vout
 
 alterparam highgain=0
 reset
-ac lin 21 1.9e9 2.1e9
-let gain = vdb(outp,outn) - vdb(inp,inn)
-meas ac gain_lg_db find gain at=2e9
+ac lin 41 1.8e9 2.2e9
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+wrdata ac_lg.data vin vout
 .endc
 .end

@@ -1,4 +1,5 @@
 * lna supply power and bias in both modes, from power-up
+* the reference current enters at vdd and is counted in the power
 .include fixture.spice
 .include ../circuit/lna.spice
 
@@ -24,8 +25,9 @@ cloadn outn 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vpin) i(viref) v(hg) v(gate) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.sp) v(xdut.sn)
+save v(vdd) v(iref) i(vpin) i(viref) v(hg) v(gate) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.sp) v(xdut.sn)
 tran 1n 2.5u
+let vpin = v(iref)
 let ivdd = i(vpin)
 let iref = i(viref)
 let vdsp = v(xdut.xcore.xp) - v(xdut.sp)
@@ -33,6 +35,6 @@ let vdsn = v(xdut.xcore.xn) - v(xdut.sn)
 let hg = v(hg)
 let gate = v(gate)
 let vdd = v(vdd)
-wrdata power.data vdd ivdd iref hg gate vdsp vdsn
+wrdata power.data vdd ivdd iref hg gate vdsp vdsn vpin
 .endc
 .end

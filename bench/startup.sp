@@ -1,4 +1,4 @@
-* lna start-up with the reference before and after the supply
+* lna start-up with the reference before and after the supply, and mode changes
 .include fixture.spice
 .include ../circuit/lna.spice
 
@@ -24,6 +24,18 @@ xdutlate inplate innlate outplate outnlate vddlate ireflate vddlate 0 lna
 cloadplate outplate 0 150f
 cloadnlate outnlate 0 150f
 
+* mode: supply and reference up together, hg rises at 2 us and falls at 4 us
+vsupplymode supplymode 0 pwl(0 0 0.1u 0 0.2u {vdd})
+vpinmode supplymode vddmode 0
+xreferencemode supplymode irefmode reference
+vmode hgbmode 0 pwl(0 0 0.1u 0 0.2u {vdd} 2u {vdd} 2.0001u 0 4u 0 4.0001u {vdd})
+xdrivemode hgmode hgbmode supplymode 0 sg13g2_inv_1
+rsourcemode singlemode 0 100
+xbalunmode singlemode inpmode innmode 0 balun
+xdutmode inpmode innmode outpmode outnmode hgmode irefmode vddmode 0 lna
+cloadpmode outpmode 0 150f
+cloadnmode outnmode 0 150f
+
 * check window 1 us after both are up, final window at the end
 vgate gate 0 pwl(0 0 2.6u 0 2.6001u 1 2.7u 1 2.7001u 0 5.9u 0 5.9001u 2 6u 2)
 
@@ -43,5 +55,8 @@ let iref_late = v(ireflate)
 let ivdd_late = i(vpinlate)
 let gate = v(gate)
 wrdata startup.data gate vdd_early gp_early gn_early iref_early ivdd_early vdd_late gp_late gn_late iref_late ivdd_late
+let hg = v(hgmode)
+let ivdd = i(vpinmode)
+wrdata mode.data hg ivdd
 .endc
 .end

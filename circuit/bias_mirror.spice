@@ -1,20 +1,27 @@
-* iref-biased cascoded mirror
-.subckt bias_mirror vcas vb rsw vss
-* iref enters at vcas and needs no vdd path, so no zero-current state exists
-* rk sets vcas - vb near 0.22 V at 100 uA
-xrk vcas vb vss rppd w=1u l=7.8u
-
-* replica cascode, four 2 um fingers against 144 in m3
-xm3r vb vcas r vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+* wide-swing cascode mirror
+.subckt bias_mirror vb vcas rsw vdd vss
+* replica cascode at the current density of m3
+xm3r vb vcas r vss sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 
 * replica input device, two 2 um fingers against 72 in m1 (ratio 36)
 xm1r r vb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 
-* switched finger halves the density in low-current mode, its source switch is in mode_switch
-xm1s r vb rsw vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+* added in low-current mode by the source switch in mode_switch. 2.2 um
+* fingers set low-current power near 4.4 mW at tt
+xm1s r vb rsw vss sg13_lv_nmos w=4.4u l=0.13u ng=2 rfmode=1
 
-* decoupling on the bias lines
+* vcas branch, a pull from vdd into an m3-like diode over a triode device.
+* vcas must sit within 30 mV of vdd at slow_cold to leave m1 its 0.2 V,
+* and the replica cascode tolerates triode at fast_cold
+xrv vdd vcas vss rppd w=1u l=3u
+xmc3 vcas vcas c vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmc1 c vcas vss vss sg13_lv_nmos w=1u l=4u ng=1
+
+* start-up path, holds the pin near one vgs while vcas is low
+xmsp s vcas vb vb sg13_lv_pmos w=2u l=0.13u ng=1
+xmsn s s vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* decoupling, and the vcas reservoir against section b's charge at a mode change
 xcvb vb vss cap_cmim w=20u l=20u
-xcvc vcas vss cap_cmim w=20u l=20u
-xwvb vb vss cparasitic c=10f
+xcres vcas vss cap_cmim w=60u l=60u
 .ends bias_mirror

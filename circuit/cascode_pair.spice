@@ -1,22 +1,20 @@
 * cross-coupled common-gate pair
 .subckt cascode_pair xp xn outp outn vcas vcasb vss
-* section a (always on), 2 x 36 fingers of 2 um a side
-xm3ap1 outp gap xp vss sg13_lv_nmos w=72u l=0.13u ng=36 rfmode=1
-xm3ap2 outp gap xp vss sg13_lv_nmos w=72u l=0.13u ng=36 rfmode=1
-xm3an1 outn gan xn vss sg13_lv_nmos w=72u l=0.13u ng=36 rfmode=1
-xm3an2 outn gan xn vss sg13_lv_nmos w=72u l=0.13u ng=36 rfmode=1
+* section a, on in both modes. m3 is a third of m1 at twice its current
+* density, so that node x keeps more capacitance of its own than m3 adds
+xm3ap outp gap xp vss sg13_lv_nmos w=24u l=0.13u ng=12 rfmode=1
+xm3an outn gan xn vss sg13_lv_nmos w=24u l=0.13u ng=12 rfmode=1
 
 * section b, off in low-current mode
-xm3bp1 outp gbp xp vss sg13_lv_nmos w=72u l=0.13u ng=36 rfmode=1
-xm3bp2 outp gbp xp vss sg13_lv_nmos w=72u l=0.13u ng=36 rfmode=1
-xm3bn1 outn gbn xn vss sg13_lv_nmos w=72u l=0.13u ng=36 rfmode=1
-xm3bn2 outn gbn xn vss sg13_lv_nmos w=72u l=0.13u ng=36 rfmode=1
+xm3bp outp gbp xp vss sg13_lv_nmos w=24u l=0.13u ng=12 rfmode=1
+xm3bn outn gbn xn vss sg13_lv_nmos w=24u l=0.13u ng=12 rfmode=1
 
-* cross-coupling, each source to the opposite gates, about 8 x cgs of a section
-xccap xp gan cap_cmim w=45u l=45u
-xccan xn gap cap_cmim w=45u l=45u
-xccbp xp gbn cap_cmim w=45u l=45u
-xccbn xn gbp cap_cmim w=45u l=45u
+* cross-coupling, about ten times the cgs of a section. the top plate is the gate
+* side, so the bottom plate's parasitic lands on node x
+xccap gan xp cap_cmim w=18u l=18u
+xccan gap xn cap_cmim w=18u l=18u
+xccbp gbn xp cap_cmim w=18u l=18u
+xccbn gbp xn cap_cmim w=18u l=18u
 
 * gate bias, high against the coupling capacitors at 2 GHz
 xrcap vcas gap vss rppd w=0.5u l=19u

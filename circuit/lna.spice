@@ -11,8 +11,8 @@ xlsp sp vss vss coil l=1.1n q=10 cp=10f
 xlsn sn vss vss coil l=1.1n q=10 cp=10f
 
 * load coils, q of 10
-xldp vdd outp vss coil l=4.7n q=10 cp=20f
-xldn vdd outn vss coil l=4.7n q=10 cp=20f
+xldp vdd outp vss coil l=6n q=10 cp=20f
+xldn vdd outn vss coil l=6n q=10 cp=20f
 
 xcore gp gn sp sn outp outn hg iref vdd vss lna_core
 .ends lna

@@ -6,9 +6,9 @@
 .include mode_switch.spice
 
 .subckt lna_core gp gn sp sn outp outn hg iref vdd vss
-xbias iref vb rsw vss bias_mirror
-xinput gp gn g1p g1n sp sn xp xn vb vss input_pair
-xcascode xp xn outp outn iref vcasb vss cascode_pair
+xbias iref vcas rsw vdd vss bias_mirror
+xinput gp gn g1p g1n sp sn xp xn iref vss input_pair
+xcascode xp xn outp outn vcas vcasb vss cascode_pair
 xtank outp outn vdd vss output_tank
-xmode hg iref vcasb rsw outp outn vdd vss mode_switch
+xmode hg vcas vcasb rsw outp outn vdd vss mode_switch
 .ends lna_core

@@ -6,11 +6,10 @@ TOTAL = re.compile(r"^onoise_total\s*=\s*(\S+)\s*$", re.MULTILINE)
 ENTRY = re.compile(r"^onoise_total_(\S+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
-def share(text, pattern):
-    """Share of the integrated output noise power from the devices whose names match pattern.
+def noise_sources(text):
+    """The integrated output noise and each device's own part of it, from ngspice's 'print all' of the noise2 plot.
 
-    text is ngspice's 'print all' of the noise2 plot. Only a device's own total counts,
-    not the parts (idid, rgate, ...) listed after it."""
+    Only a device's own total is kept, not the parts (idid, rgate, ...) listed after it."""
     totals = TOTAL.findall(text)
     if len(totals) != 1:
         raise MeasureError(f"{len(totals)} lines onoise_total, exactly one expected")
@@ -18,12 +17,16 @@ def share(text, pattern):
     if total <= 0:
         raise MeasureError(f"onoise_total is {total:g}")
     entries = dict(ENTRY.findall(text))
-    devices = [name for name in entries if not _is_part(name, entries)]
+    return total, {name: _number(word, name) for name, word in entries.items() if not _is_part(name, entries)}
+
+
+def share(text, pattern):
+    """Share of the integrated output noise power from the devices whose names match pattern."""
+    total, devices = noise_sources(text)
     chosen = [name for name in devices if re.search(pattern, name)]
     if not chosen:
         raise MeasureError(f"no noise source matches {pattern}")
-    power = sum(_number(entries[name], name) ** 2 for name in chosen)
-    return power / total ** 2
+    return sum(devices[name] ** 2 for name in chosen) / total ** 2
 
 
 def _is_part(name, entries):

@@ -6,23 +6,160 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure.common import MeasureError, report
-from measure.contributions import share
+from measure.common import MeasureError, main, run_folder
+from measure.contributions import noise_sources
 
 ROOT = Path.cwd()
-STDCELLS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-COUPLING = re.compile(r"(?im)^(xcc\w+) +(\S+) +(\S+) +(cap_cmim\b.*)$")
+CELL = "lna_core"
+GROUND = "vss"
+GATE = re.compile(r"(^|_)(g[ab][pn])$")
+NODE_X = re.compile(r"(^|_)x[pn]$")
+OUTPUT = re.compile(r"(^|_)out[pn]$")
+MOS_MODEL = re.compile(r"(^|_)[np]mos$")
+GATE_NETS = ["gan", "gap", "gbn", "gbp"]
+FIGURE = re.compile(r"(\w+) = (\S+)")
 
 
-def grounded(netlist):
-    # each coupling capacitor is moved from the opposite source to vss, so the parts stay the same
-    text, count = COUPLING.subn(lambda match: f"{match[1]} {match[3]} vss {match[4]}", netlist)
-    if count != 4:
-        raise MeasureError(f"{count} coupling capacitors found in the netlist, 4 expected")
-    return text
+# netlist reading
 
+class Statement:
+    def __init__(self, first, last, words):
+        self.first = first
+        self.last = last
+        self.name = words[0]
+        plain = [word for word in words[1:] if "=" not in word]
+        self.parameters = [word for word in words[1:] if "=" in word]
+        if self.name[0] == "x":
+            self.nodes, self.model = plain[:-1], plain[-1] if plain else ""
+        else:
+            count = {"m": 4, "c": 2, "r": 2}.get(self.name[0], len(plain))
+            self.nodes, self.model = plain[:count], " ".join(plain[count:])
+
+    def line(self, nodes):
+        return " ".join([self.name, *nodes, self.model, *self.parameters])
+
+
+class Netlist:
+    def __init__(self, text):
+        self.lines = text.split("\n")
+        self.subckts = {}
+        current = None
+        for first, last, words in _statements(self.lines):
+            if words[0] == ".subckt":
+                current = self.subckts[words[1]] = ([word for word in words[2:] if "=" not in word], [])
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and not words[0].startswith("."):
+                current[1].append(Statement(first, last, words))
+        if CELL not in self.subckts:
+            raise MeasureError(f"no .subckt {CELL} in the netlist")
+
+    def devices(self, cell=CELL, path=(), parents=()):
+        """Every statement under the cell, with the instance path that leads to it."""
+        for statement in self.subckts[cell][1]:
+            if statement.name[0] == "x" and statement.model in self.subckts:
+                if statement.model in (*parents, cell):
+                    raise MeasureError(f"subckt {statement.model} instantiates itself")
+                yield from self.devices(statement.model, (*path, statement.name), (*parents, cell))
+            else:
+                yield cell, path, statement
+
+    def nets(self, cell):
+        ports, statements = self.subckts[cell]
+        return set(ports).union(*(statement.nodes for statement in statements))
+
+
+def _statements(lines):
+    # continuation lines are joined, and comments and case dropped
+    words, first = None, None
+    for number, line in enumerate(lines):
+        text = re.sub(r"\s*=\s*", "=", line.split("$")[0].split(";")[0]).strip().lower()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and words is not None:
+            words += text[1:].split()
+            last = number
+            continue
+        if words:
+            yield first, last, words
+        words, first, last = text.split(), number, number
+    if words:
+        yield first, last, words
+
+
+# coupling capacitors
+
+def coupling_capacitors(netlist):
+    """The four cap_cmim between a cascode gate net and node x, each as (cell, statement, gate node, x node)."""
+    found = []
+    for cell, _, statement in netlist.devices():
+        if statement.model != "cap_cmim" or statement.name[0] not in "xc" or len(statement.nodes) != 2:
+            continue
+        for gate, node in (statement.nodes, statement.nodes[::-1]):
+            if GATE.search(gate) and NODE_X.search(node):
+                found.append((cell, statement, gate, node))
+    if len(found) != 4:
+        raise MeasureError(f"{len(found)} coupling capacitors between a cascode gate and node x, 4 expected")
+
+    gates = sorted(GATE.search(gate)[2] for _, _, gate, _ in found)
+    if gates != GATE_NETS:
+        raise MeasureError(f"coupling capacitors on gates {' '.join(gates)}, each of {' '.join(GATE_NETS)} once expected")
+    for _, statement, gate, node in found:
+        if gate[-1] == node[-1]:
+            raise MeasureError(f"{statement.name} couples {node} to {gate} on its own side")
+    return found
+
+
+def grounded(text):
+    """The netlist with each coupling capacitor's node-x terminal moved to the ground net."""
+    netlist = Netlist(text)
+    lines = list(netlist.lines)
+    for cell, statement, _, node in coupling_capacitors(netlist):
+        if GROUND not in netlist.nets(cell):
+            raise MeasureError(f"no net {GROUND} in subckt {cell} to ground {statement.name}")
+        nodes = [GROUND if name == node else name for name in statement.nodes]
+        lines[statement.first] = statement.line(nodes)
+        for number in range(statement.first + 1, statement.last + 1):
+            lines[number] = None
+    return "\n".join(line for line in lines if line is not None)
+
+
+# cascode devices
+
+def cascode_devices(netlist):
+    """Instance paths below the cell of the MOS devices between node x and an output."""
+    found = []
+    for _, path, statement in netlist.devices():
+        if statement.name[0] not in "xm" or len(statement.nodes) != 4 or not MOS_MODEL.search(statement.model):
+            continue
+
+        # Magic writes drain and source of a finger in either order, so both are taken
+        drain, _, source, _ = statement.nodes
+        for outer, inner in ((drain, source), (source, drain)):
+            if OUTPUT.search(outer) and NODE_X.search(inner):
+                found.append(".".join((*path, statement.name)))
+    if not found:
+        raise MeasureError("no cascode device, a MOS between node x and an output, in the netlist")
+    return found
+
+
+def cascode_share(log, devices):
+    total, sources = noise_sources(log)
+    power = 0.0
+    for device in devices:
+        # ngspice names a device inside a subckt call after its whole path and adds its own element name
+        entry = re.compile(rf"(^|\.){re.escape(device)}(\.[^.]+)?$")
+        matches = [name for name in sources if entry.search(name)]
+        if len(matches) != 1:
+            raise MeasureError(f"{len(matches)} noise entries for cascode device {device}, exactly one expected")
+        power += sources[matches[0]] ** 2
+    return power / total ** 2
+
+
+# simulations
 
 def deck(bench, header, netlist, extra=""):
+    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     body = (ROOT / "bench" / f"{bench}.sp").read_text().split("\n", 1)[1]
     body = body.replace(".include fixture.spice", f".include {ROOT}/bench/fixture.spice")
     body = body.replace(".include ../circuit/lna.spice", f".include {ROOT}/circuit/lna.spice")
@@ -32,7 +169,7 @@ def deck(bench, header, netlist, extra=""):
         body, count = re.subn(r"(?m)^(noise .*)$", r"\1 1", body)
         if count != 1:
             raise MeasureError(f"bench {bench} has {count} noise lines, 1 expected")
-    return f"* {bench} for the cross-coupling comparison\n.include {header}\n.include {netlist}\n.include {STDCELLS}\n{body}"
+    return f"* {bench} for the cross-coupling comparison\n.include {header}\n.include {netlist}\n.include {stdcells}\n{body}"
 
 
 def simulate(folder, name, text):
@@ -46,34 +183,58 @@ def simulate(folder, name, text):
     return log
 
 
-def variant(folder, header, netlist):
-    log = simulate(folder, "ac", deck("ac", header, netlist))
-    gain = re.search(r"(?m)^gain_hg_db\s*=\s*(\S+)", log)
-    if not gain:
-        raise MeasureError(f"no gain_hg_db in {folder}/ac.log")
-    log = simulate(folder, "noise", deck("noise", header, netlist, "setplot noise2\nprint all\n"))
-    figure = subprocess.run([sys.executable, "-m", "measure.noise", str(folder), "--source-ohms", "100"],
-                            capture_output=True, text=True)
-    if figure.returncode:
-        raise MeasureError(figure.stderr.strip())
-    noise = float(figure.stdout.split("=")[1])
-    return float(gain[1]), noise, 100 * share(log, r"\.xcascode\.xm3")
+def figures(command, folder, *options):
+    done = subprocess.run([sys.executable, "-m", f"measure.{command}", str(folder), *options],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise MeasureError(done.stderr.strip() or f"measure.{command} failed on {folder}")
+    found = {}
+    for line in done.stdout.splitlines():
+        match = FIGURE.fullmatch(line)
+        if not match:
+            raise MeasureError(f"measure.{command} printed '{line}'")
+        found[match[1]] = float(match[2])
+    return found
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def variant(folder, header, cells, devices):
+    simulate(folder, "ac", deck("ac", header, cells))
+    gain = figures("ac", folder)["gain_hg_db"]
+    log = simulate(folder, "noise", deck("noise", header, cells, "setplot noise2\nprint all\n"))
+    noise = figures("noise", folder, "--source-ohms", "100")["nf_hg_db"]
+    return gain, noise, 100 * cascode_share(log, devices)
+
+
+def comparison(coupled, grounded):
+    (gain_coupled, nf_coupled, share_coupled), (gain_grounded, nf_grounded, share_grounded) = coupled, grounded
+    if share_grounded <= 0:
+        raise MeasureError(f"cascode noise share grounded is {share_grounded:g} %, no ratio")
+    return [
+        ("gain_lift_db", gain_coupled - gain_grounded),
+        ("m3_share_ratio", share_coupled / share_grounded),
+        ("gain_coupled_db", gain_coupled),
+        ("nf_coupled_db", nf_coupled),
+        ("m3_share_coupled_pct", share_coupled),
+        ("gain_grounded_db", gain_grounded),
+        ("nf_grounded_db", nf_grounded),
+        ("m3_share_grounded_pct", share_grounded),
+    ]
+
+
+def measure(parser, argv):
+    folder = run_folder(parser.parse_args(argv))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise MeasureError(f"{name} not set")
     header, netlist = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"])
-    (folder / "grounded.spice").write_text(grounded(netlist.read_text()))
-    figures = []
-    for name, cells in (("coupled", netlist), ("grounded", folder / "grounded.spice")):
-        gain, noise, cascode = variant(folder / name, header, cells)
-        figures += [(f"gain_{name}_db", gain), (f"nf_{name}_db", noise), (f"m3_share_{name}_pct", cascode)]
-    report(figures)
+
+    text = netlist.read_text()
+    devices = cascode_devices(Netlist(text))
+    (folder / "grounded.spice").write_text(grounded(text))
+    coupled = variant(folder / "coupled", header, netlist, devices)
+    ground = variant(folder / "grounded", header, folder / "grounded.spice", devices)
+    return comparison(coupled, ground)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"crosscouple: {error}", file=sys.stderr)
-        sys.exit(1)
+    main("measure.crosscouple", measure)

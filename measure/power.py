@@ -10,7 +10,8 @@ def measure(parser, argv):
 
     table = read_table(folder, "power.data", "time")
     time = table.scale
-    vdd, ivdd, iref, vdsp, vdsn = (table.real(name) for name in ("vdd", "ivdd", "iref", "vdsp", "vdsn"))
+    vdd, ivdd, iref, vdsp, vdsn, vpin = (
+        table.real(name) for name in ("vdd", "ivdd", "iref", "vdsp", "vdsn", "vpin"))
     found = mode_windows(table)
     for mode in MODES:
         if all(window_mode != mode for _, window_mode in found):
@@ -21,6 +22,7 @@ def measure(parser, argv):
     current = {mode: [] for mode in MODES}
     core_per_iref = {mode: [] for mode in MODES}
     vds_min = np.inf
+    headroom = np.inf
     for number, (window, mode) in enumerate(found, start=1):
         span = time[window]
         core = time_mean(span, ivdd[window])
@@ -32,6 +34,7 @@ def measure(parser, argv):
         current[mode].append(core + reference)
         core_per_iref[mode].append(core / reference / 2)
         vds_min = min(vds_min, np.min(vdsp[window]), np.min(vdsn[window]))
+        headroom = min(headroom, np.min(vdd[window] - vpin[window]))
 
     # a mode with several windows reports its worst one
     return [
@@ -41,6 +44,7 @@ def measure(parser, argv):
         ("vds_m1_min_v", vds_min),
         ("core_per_iref_hg", max(core_per_iref["hg"])),
         ("core_per_iref_lg", max(core_per_iref["lg"])),
+        ("iref_headroom_v", headroom),
     ]
 
 

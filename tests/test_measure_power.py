@@ -5,7 +5,7 @@ HG_LG = [(5e-6, 15e-6, "hg", 7.0e-3), (20e-6, 30e-6, "lg", 3.4e-3)]
 IREF = 0.1e-3
 
 
-def write_power(write_wrdata, folder, windows, stop=40e-6, dips=(), sign=1.0, drop=()):
+def write_power(write_wrdata, folder, windows, stop=40e-6, dips=(), sign=1.0, drop=(), headrooms=()):
     # samples crowd the first fifth of each window, where the ramp is low, so that a
     # plain average of samples reads about 7 % under the time-weighted mean
     time = [np.arange(0, stop + 1e-12, 0.5e-6)]
@@ -21,6 +21,9 @@ def write_power(write_wrdata, folder, windows, stop=40e-6, dips=(), sign=1.0, dr
     iref = np.zeros_like(time)
     vdsp = np.zeros_like(time)
     vdsn = np.zeros_like(time)
+
+    # the iref pin sits at the supply outside the windows, where its headroom must not count
+    vpin = vdd.copy()
     for start, end, mode, core in windows:
         inside = (time >= start) & (time <= end)
         gate[inside] = 1.0
@@ -30,6 +33,7 @@ def write_power(write_wrdata, folder, windows, stop=40e-6, dips=(), sign=1.0, dr
         iref[inside] = IREF
         vdsp[inside] = 0.35
         vdsn[inside] = 0.36
+        vpin[inside] = 0.45
 
     # dips as (vector, window index, level)
     for name, index, level in dips:
@@ -37,7 +41,14 @@ def write_power(write_wrdata, folder, windows, stop=40e-6, dips=(), sign=1.0, dr
         vector = vdsp if name == "vdsp" else vdsn
         vector[np.argmin(np.abs(time - 0.5 * (start + end)))] = level
 
-    vectors = {"vdd": vdd, "ivdd": ivdd, "iref": iref, "hg": hg, "gate": gate, "vdsp": vdsp, "vdsn": vdsn}
+    # headrooms as (window index, vdd - vpin at its middle)
+    for index, headroom in headrooms:
+        start, end = windows[index][:2]
+        middle = np.argmin(np.abs(time - 0.5 * (start + end)))
+        vpin[middle] = vdd[middle] - headroom
+
+    vectors = {"vdd": vdd, "ivdd": ivdd, "iref": iref, "hg": hg, "gate": gate, "vdsp": vdsp, "vdsn": vdsn,
+               "vpin": vpin}
     for name in drop:
         del vectors[name]
     return write_wrdata(folder / "power.data", "time", time, vectors)
@@ -49,7 +60,8 @@ def test_known_means(tmp_path, write_wrdata, run_measure):
 
     # 1.2 V times 7.1 mA and 3.5 mA
     assert list(figures) == [
-        "power_hg_mw", "power_lg_mw", "current_ratio", "vds_m1_min_v", "core_per_iref_hg", "core_per_iref_lg"]
+        "power_hg_mw", "power_lg_mw", "current_ratio", "vds_m1_min_v", "core_per_iref_hg", "core_per_iref_lg",
+        "iref_headroom_v"]
     assert figures["power_hg_mw"] == pytest.approx(8.52, rel=1e-4)
     assert figures["power_lg_mw"] == pytest.approx(4.2, rel=1e-4)
     assert figures["current_ratio"] == pytest.approx(0.492958, rel=1e-4)
@@ -84,6 +96,18 @@ def test_least_vds(tmp_path, write_wrdata, run_measure, dips):
     assert run_measure("power", tmp_path).figures["vds_m1_min_v"] == pytest.approx(0.25, abs=1e-6)
 
 
+def test_iref_headroom(tmp_path, write_wrdata, run_measure):
+    # 1.2 V less 0.45 V inside the windows, none outside them
+    write_power(write_wrdata, tmp_path, HG_LG)
+    assert run_measure("power", tmp_path).figures["iref_headroom_v"] == pytest.approx(0.75, abs=1e-6)
+
+
+@pytest.mark.parametrize("headrooms", [((0, 0.58), (1, 0.62)), ((0, 0.62), (1, 0.58))], ids=["hg_least", "lg_least"])
+def test_least_iref_headroom(tmp_path, write_wrdata, run_measure, headrooms):
+    write_power(write_wrdata, tmp_path, HG_LG, headrooms=headrooms)
+    assert run_measure("power", tmp_path).figures["iref_headroom_v"] == pytest.approx(0.58, abs=1e-6)
+
+
 def test_missing_mode_fails(tmp_path, write_wrdata, run_measure):
     write_power(write_wrdata, tmp_path, [HG_LG[0]])
     assert "no lg window" in run_measure("power", tmp_path).reason
@@ -101,6 +125,11 @@ def test_missing_file_fails(tmp_path, run_measure):
 def test_missing_vector_fails(tmp_path, write_wrdata, run_measure):
     write_power(write_wrdata, tmp_path, HG_LG, drop=("iref",))
     assert "iref" in run_measure("power", tmp_path).reason
+
+
+def test_missing_vpin_fails(tmp_path, write_wrdata, run_measure):
+    write_power(write_wrdata, tmp_path, HG_LG, drop=("vpin",))
+    assert "vector vpin missing" in run_measure("power", tmp_path).reason
 
 
 def test_garbled_line_fails(tmp_path, write_wrdata, run_measure, garble):

@@ -10,11 +10,13 @@ The run folder is the optional first argument and defaults to $SIGNOFF_DIR. The 
 
 | Command | File | Vectors | Figures |
 |---|---|---|---|
+| measure.ac | ac_hg.data, ac_lg.data | frequency; vin, vout complex | gain_M_db, tilt_M_db, peak_M_ghz for M in hg, lg |
 | measure.sparam | sparam_hg.data, sparam_lg.data | frequency; s_1_1, s_2_1, s_1_2, s_2_2 complex | s11_M_db, k_min_M, delta_max_M for M in hg, lg |
 | measure.noise | noise.data | frequency; inoise_spectrum (V/sqrt(Hz)) | nf_hg_db, or the name given by --name |
 | measure.function | function.data | time; vin, vout, outp, outn, hg, gate | gain_w1_db, gain_w2_db, ..., margin_db, swing_max_v |
-| measure.power | power.data | time; vdd, ivdd, iref, hg, gate, vdsp, vdsn | power_hg_mw, power_lg_mw, current_ratio, vds_m1_min_v, core_per_iref_hg, core_per_iref_lg |
+| measure.power | power.data | time; vdd, ivdd, iref, hg, gate, vdsp, vdsn, vpin | power_hg_mw, power_lg_mw, current_ratio, vds_m1_min_v, core_per_iref_hg, core_per_iref_lg, iref_headroom_v |
 | measure.startup | startup.data | time; gate, and vdd_C, gp_C, gn_C, iref_C, ivdd_C for each case C | overshoot_mv, settle_error_pct |
+| measure.modechange | mode.data | time; hg, ivdd | mode_overshoot_pct, mode_settle_error_pct, overshoot_rise_pct, settle_rise_pct, overshoot_fall_pct, settle_fall_pct |
 
 | Command | Option | Default | Meaning |
 |---|---|---|---|
@@ -23,8 +25,11 @@ The run folder is the optional first argument and defaults to $SIGNOFF_DIR. The 
 | measure.noise | --name | nf_hg_db | name of the printed figure |
 | measure.function | --frequency | 2e9 | tone frequency in Hz |
 | measure.function | --limit MODE=DB | none | gain limit of a mode, given once for each mode (hg=14, lg=8) |
+| measure.modechange | --settle | 1e-6 | time after each edge from which the settling error is taken, in s |
 
 ## Figures
+
+The gain in ac_M.data is 20 log10 |vout / vin| at each sweep point, and a gain between points is interpolated linearly in dB. gain_M_db is the gain at 2.0 GHz. tilt_M_db is the larger of |gain(1.9 GHz) - gain(2.0 GHz)| and |gain(2.1 GHz) - gain(2.0 GHz)|. peak_M_ghz is the frequency of the highest sweep point and is given for information.
 
 s11_M_db is the largest 20 log10 |S11| from 1.9 to 2.1 GHz, edges included. k_min_M is the least Rollett K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|) and delta_max_M the largest |Delta| = |S11 S22 - S12 S21|, both from 0.1 to 10 GHz. Only sweep points are used, so each band must contain at least one point, and the sweep must reach both edges of it.
 
@@ -32,9 +37,23 @@ The noise figure is 10 log10(v^2 / (4 k T0 R)) with T0 = 290 K, where v is inois
 
 In function.data, vin and vout are resampled in each window onto a uniform grid of at least 32 points a period. An offset, a sine and a cosine at the tone frequency are fitted by least squares, and the gain is 20 log10 of the ratio of the output and input amplitudes. margin_db is the least gain minus its mode's limit over all windows. swing_max_v is the largest deviation of outp or outn from its own time-weighted mean in the same window.
 
-In power.data, the means of vdd (ivdd + iref), ivdd + iref, ivdd and iref are taken over each window. power_M_mw is the largest power over the windows of mode M. current_ratio divides the largest low-current draw by the least high-gain draw, which is its worst pairing. core_per_iref_M is mean ivdd over mean iref, halved, and the largest over the mode's windows. vds_m1_min_v is the least sample of vdsp or vdsn inside any window. Currents are positive into the amplifier.
+In power.data, the means of vdd (ivdd + iref), ivdd + iref, ivdd and iref are taken over each window. power_M_mw is the largest power over the windows of mode M. current_ratio divides the largest low-current draw by the least high-gain draw, which is its worst pairing. core_per_iref_M is mean ivdd over mean iref, halved, and the largest over the mode's windows. vds_m1_min_v is the least sample of vdsp or vdsn inside any window. iref_headroom_v is the least sample of vdd - vpin inside any window of either mode, where vpin is the voltage of the iref pin. Currents are positive into the amplifier.
 
 In startup.data, the cases are found from the suffixes of the vectors named vdd_, gp_, gn_, iref_ and ivdd_ (early and late, for example). overshoot_mv is the largest value of max(gp_C, gn_C, iref_C) over the whole run, less the settled supply (the mean of vdd_C in the final window), over every case. It reads 0 when that is never positive, so a bias that exists while the supply is still low counts only where it rises above the settled rail. settle_error_pct is the largest over the cases of |mean ivdd_C in the check window - mean ivdd_C in the final window| / mean ivdd_C in the final window.
+
+In mode.data, an edge is a crossing of hg through half of its largest value, and it rises or falls with hg. Each edge is judged up to the next edge, or up to the end of the file for the last one. The settled current after an edge is the time-weighted mean of ivdd over the last 0.2 us of that span, and the settled current before the first edge is the mean over the 0.2 us before it. The current steps up or down as these two settled currents do, whatever the direction of hg. The overshoot is the largest excursion of ivdd beyond the new settled current in the direction of the step, from the edge to the start of the settled span, in percent of the new settled current. It reads 0 when ivdd never passes the new current, so the old current that lingers after the edge is not counted. The settling error is the largest |ivdd - settled| / settled from --settle after the edge to the start of the settled span, in percent. mode_overshoot_pct and mode_settle_error_pct are the worst over every edge. overshoot_rise_pct and settle_rise_pct are the worst over the rising edges of hg, overshoot_fall_pct and settle_fall_pct over the falling ones, and all four are given for information. Ends of a span that fall between samples are interpolated linearly.
+
+## Cross-coupling comparison
+
+measure.crosscouple is the command of the crosscouple bench. It starts in the project's root, includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its own copies of the ac and noise testbenches, and works in $SIGNOFF_DIR. The netlist is simulated as it is (coupled) and with each coupling capacitor's node-x terminal moved to vss (grounded, written as grounded.spice), so that the gates see the same capacitance in both. Each variant runs in a folder of its own name. gain_M_db is gain_hg_db of measure.ac and nf_M_db is nf_hg_db of measure.noise with --source-ohms 100, both on that folder. m3_share_M_pct is the share of the cascode devices in the integrated output noise power of the noise run, in percent.
+
+| Figure | Meaning |
+|---|---|
+| gain_lift_db | gain_coupled_db - gain_grounded_db |
+| m3_share_ratio | m3_share_coupled_pct / m3_share_grounded_pct |
+| gain_M_db, nf_M_db, m3_share_M_pct | gain, noise figure and cascode noise share of variant M (coupled, grounded) |
+
+Devices are found by their nets, because an extracted netlist has instance names of its own. The netlist must define .subckt lna_core, and every subckt it calls is searched. A net is a cascode gate when its name matches `(^|_)g[ab][pn]$`, node x when it matches `(^|_)x[pn]$` and an output when it matches `(^|_)out[pn]$`, so both the schematic's local nets (gap inside cascode_pair) and the extracted netlist's flat names (xcascode_gap) are found. A coupling capacitor is a cap_cmim instance (x or c) with one terminal on a gate net and the other on node x, in either order. Exactly four must be found, one on each of gap, gan, gbp and gbn, and each must join a gate of one side to node x of the other. A cascode device is a MOS instance (x or m, model ending in nmos or pmos) with its source on node x and its drain on an output. Magic writes drain and source of a finger in either order, so the reverse order is taken as well. Its noise entry is the device total in ngspice's listing whose name ends in the device's instance path below lna_core, with at most one element name after it (n.xdut.xcore.xcascode.xm3ap1.nsg13_lv_nmos for xcascode.xm3ap1). Every cascode device must have exactly one entry.
 
 ## Windows
 
@@ -48,7 +67,7 @@ The testbench writes each file as follows.
     set wr_vecnames
     wrdata NAME.data vector1 vector2 ...
 
-ngspice 45 then writes one header line and one line for each point. The header holds the scale name (frequency or time) followed by the vector names, each written as a space and the name padded to 15 characters. A longer name is followed by one space only. Each data line holds the values in the same order, each written as `% .8e` followed by a space. A real vector takes one column. A complex vector takes two, its real and imaginary parts, and its name appears twice in the header. In .ac and .sp files the scale frequency still takes a single column. Names are compared in lower case, so S_1_1 and s_1_1 are the same vector.
+ngspice 45 then writes one header line and one line for each point. The header holds the scale name (frequency or time) followed by the vector names, each written as a space and the name padded to 15 characters. A longer name is followed by one space only. Each data line holds the values in the same order, each written as `% .8e` followed by a space. signoff's start-up file sets numdgt=10, which gives `% .10e` and pads the names to 17 characters. The reader splits lines on white space, so it takes either width. A real vector takes one column. A complex vector takes two, its real and imaginary parts, and its name appears twice in the header. In .ac and .sp files the scale frequency still takes a single column. Names are compared in lower case, so S_1_1 and s_1_1 are the same vector.
 
     frequency       s_1_1           s_1_1           s_2_1           s_2_1          
     1.00000000e+08  2.00000000e-01  0.00000000e+00  4.00000000e-01  0.00000000e+00 
@@ -68,11 +87,14 @@ The commands add these failures of their own.
 
 | Command | Fails when |
 |---|---|
+| measure.ac | either mode's file is missing, 1.9, 2.0 or 2.1 GHz lies outside the data, the frequency repeats, or vin or vout is zero at a point |
 | measure.sparam | either mode's file is missing, or \|S12 S21\| is zero in the stability span |
 | measure.noise | --at lies outside the data, or --source-ohms is not positive |
 | measure.function | there is no window, a mode named in --limit has no window, a window's mode has no limit, or a window holds fewer than 10 periods |
 | measure.power | either mode has no window, or a window's mean ivdd or iref is not positive |
 | measure.startup | the check or final window is missing or appears more than once, no case is found, a case lacks one of its five vectors, or a case's final mean ivdd is not positive |
+| measure.modechange | hg has no rising or no falling edge, less than 0.2 us of data comes before the first edge, an edge leaves less than --settle + 0.2 us before the next edge or the end, a settled current is not positive, or the settled current does not change at an edge |
+| measure.crosscouple | $SIGNOFF_HEADER, $SIGNOFF_NETLIST or $PDK_ROOT is not set, lna_core is not defined, the coupling capacitors are not four on distinct gates each crossing sides, vss is not a net of a capacitor's subckt, no cascode device is found, a cascode device has no noise entry or more than one, a simulation fails, measure.ac or measure.noise fails on a variant, or m3_share_grounded_pct is zero |
 
 ## Tests
 
@@ -80,4 +102,4 @@ The tests are under tests/ (test_measure_*.py, with decks in tests/cases/measure
 
     build/venv/bin/python -m pytest tests/test_measure_*.py
 
-ngspice must be on the path. Two tests run it on resistive pads between 100 ohm differential ports, whose S-parameters and noise figure are known by hand, and one checks the wrdata layout above. The others write their own data in the wrdata layout to a temporary folder.
+ngspice must be on the path. Two tests run it on resistive pads between 100 ohm differential ports, whose S-parameters and noise figure are known by hand, one on a series RLC and an RC loaded divider, whose gains are known by hand as well, and one checks the wrdata layout above. The others write their own data in the wrdata layout to a temporary folder. The net finder of measure.crosscouple is tested on a small schematic-style and a flat extracted-style netlist in tests/cases/.
