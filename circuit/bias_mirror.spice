@@ -1,14 +1,14 @@
 * wide-swing cascode mirror
 .subckt bias_mirror vb vcas rsw vdd vss
-* replica cascode at the current density of m3
+* replica cascode near the current density of m3
 xm3r vb vcas r vss sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 
 * replica input device, two 2 um fingers against 72 in m1 (ratio 36)
 xm1r r vb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 
-* added in low-current mode by the source switch in mode_switch. 2.2 um
-* fingers set low-current power near 4.4 mW at tt
-xm1s r vb rsw vss sg13_lv_nmos w=4.4u l=0.13u ng=2 rfmode=1
+* added in low-current mode by the source switch in mode_switch. 2.4 um
+* fingers keep the highest mismatch sample of low-current power 5 % under its limit
+xm1s r vb rsw vss sg13_lv_nmos w=4.8u l=0.13u ng=2 rfmode=1
 
 * vcas branch, a pull from vdd into an m3-like diode over a triode device.
 * vcas must sit within 30 mV of vdd at slow_cold to leave m1 its 0.2 V,
@@ -21,7 +21,8 @@ xmc1 c vcas vss vss sg13_lv_nmos w=1u l=4u ng=1
 xmsp s vcas vb vb sg13_lv_pmos w=2u l=0.13u ng=1
 xmsn s s vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
-* decoupling, and the vcas reservoir against section b's charge at a mode change
+* decoupling. the vcas pull from vdd is near 1 kohm, so section b's 0.5 pF
+* at a mode change dips vcas by a few mV and a small reservoir serves
 xcvb vb vss cap_cmim w=20u l=20u
-xcres vcas vss cap_cmim w=60u l=60u
+xcres vcas vss cap_cmim w=30u l=30u
 .ends bias_mirror

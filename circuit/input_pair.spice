@@ -12,8 +12,6 @@ xrbn vb g1n vss rppd w=0.5u l=19u
 xcxp g1p sp cap_cmim w=18u l=18u
 xcxn g1n sn cap_cmim w=18u l=18u
 
-
-
 * m1, 9 x 8 fingers of 2 um a side. the instance is repeated because
 * each rf instance carries about 40 ohm of gate resistance
 xm1p1 xp g1p sp vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
@@ -34,10 +32,4 @@ xm1n6 xn g1n sn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
 xm1n7 xn g1n sn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
 xm1n8 xn g1n sn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
 xm1n9 xn g1n sn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-
-* wire loads
-xwgp g1p vss cparasitic c=15f
-xwgn g1n vss cparasitic c=15f
-xwsp sp vss cparasitic c=10f
-xwsn sn vss cparasitic c=10f
 .ends input_pair

@@ -7,8 +7,8 @@ xlgp inp gp vss coil l=9.6n q=15 cp=30f
 xlgn inn gn vss coil l=9.6n q=15 cp=30f
 
 * source coils, q of 10
-xlsp sp vss vss coil l=1.1n q=10 cp=10f
-xlsn sn vss vss coil l=1.1n q=10 cp=10f
+xlsp sp vss vss coil l=1.25n q=10 cp=10f
+xlsn sn vss vss coil l=1.25n q=10 cp=10f
 
 * load coils, q of 10
 xldp vdd outp vss coil l=6n q=10 cp=20f
