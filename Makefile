@@ -27,3 +27,18 @@ crosscouple: $(PYTHON)
 
 clean:
 	rm -rf build
+
+.PHONY: crossings
+crossings: $(PYTHON)
+	$(PYTHON) bench/crossings.py
+
+# the kit's pcells need a python with the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
+
+.PHONY: layout layout-png
+layout:
+	mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/lna_core.py build/layout/lna_core.gds
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/picture.py build/layout/lna_core.gds doc/lna_core_layout.png

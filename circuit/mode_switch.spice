@@ -11,9 +11,9 @@ xmrs rsw hgb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmbs vcasb hgb vcas vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmbd vcasb hgb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* tank shunt, about 0.6 kohm a side in low-current mode. the pmos sits at
+* tank shunt, about 0.9 kohm a side in low-current mode. the pmos sits at
 * the differential midpoint with its channel at vdd
-xrshp outp shp vss rppd w=4u l=9u
-xrshn outn shn vss rppd w=4u l=9u
+xrshp outp shp vss rppd w=4u l=14u
+xrshn outn shn vss rppd w=4u l=14u
 xmsh shp hg shn vdd sg13_lv_pmos w=40u l=0.13u ng=10
 .ends mode_switch

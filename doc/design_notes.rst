@@ -57,3 +57,59 @@ the rising edge of the final window's gate opened a second check window, so a wi
 now read at its middle. The overshoot was first taken against the supply pin while it ramps,
 which counts every bias that exists before the supply, so it is taken against the settled
 supply.
+
+Cascode and coupling sizes
+--------------------------
+
+With the cascode twice as wide as the input device the coupling cost 0.85 dB of gain. The
+cascode was cut to 24 um a section (48 um a side, a third of M1) and Cc to 18 um by 18 um, the
+top plate on the cascode gate so that the bottom plate's parasitic loads node x. A sweep of the
+section width from 36 um to 16 um on the schematic showed the gain lift rising as the cascode
+shrinks, while the input devices lose drain-source voltage at slow_cold. 24 um is the narrowest
+section that keeps ``vds_m1_min`` above 0.2 V there.
+
+The lift at 2.0 GHz also depends on where the input resonance sits. With the coupling the
+cascode presents a lower impedance at node x, so the Miller multiplication of M1's gate-drain
+capacitance falls and the input resonance moves up by a few per cent. At fast_cold, where the
+input network already peaks above 2.0 GHz, a gate coil of 8.6 nH gave a lift of -0.03 dB while
+the output side alone gained 0.3 dB. The gate coil went back to 9.6 nH, which centres the input
+at fast_cold.
+
+vcas headroom
+-------------
+
+The cascode at 70 uA/um needs about 1.04 V on its gate at slow_cold for M1 to keep 0.25 V. A
+first vcas branch with a 6 square rppd from vdd into a diode over a triode device gave 0.96 V
+and 0.176 V across M1 (``op`` scratch run, slow_cold). The branch was stiffened (3 squares, a
+0.5 um diode over a 4 um long triode device), which puts vcas 20 to 35 mV under vdd at every
+corner. At fast_cold the replica cascode then sits near triode, which the mirror tolerates
+because M1r stays saturated with its drain near its gate.
+
+Transient stall at fast_cold
+----------------------------
+
+The power bench at fast_cold ran for more than 10 minutes without finishing after the first
+resize. In low-current mode section B's gates go to vss while node x sits near 0.47 V, and the
+non-quasi-static nodes of the RF model (``rfmode=1``) chattered at the 1e-14 level, which held
+the time step near 1 ps. Looser ``chgtol`` helped but would have loosened the charge control of
+every small-signal transient. Section B is now drawn and simulated without the RF model, and
+the bench takes 5 s at fast_cold.
+
+Band edges
+----------
+
+The gain peak sat at 1.92 GHz at slow_hot and 2.06 GHz at fast_cold, and the MIM corners (10 %
+either way) move both resonances by about 5 %. With a 4.7 nH load the output tank had a loaded
+Q near 3.5 and the tilt reached 1.5 dB at the slow corners. The load coil was raised to 6 nH
+with a smaller tuning capacitor, and the tank was tuned above 2.0 GHz so that its rising edge
+offsets the input network's fall. Low-current mode then still tilted 1.4 dB at slow_hot because
+its input network has about half the real part and a higher Q. The source coil went from 1.1
+to 1.25 nH and the tank shunt from 4 um by 2.6 um to 4 um by 9 um, which brought every tilt
+under 0.9 dB on the schematic at a cost of about 1.5 dB of high-gain gain.
+
+Testbench faults
+----------------
+
+In the power bench a vector named ``iref`` (the reference current) shadowed the node ``iref``,
+so the pin voltage read as 0.1 mA and the headroom as the whole supply. The pin voltage is now
+taken before the current vector is made.

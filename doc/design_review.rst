@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before any design work by readers who had no part in it. Each finding
 below gives the failing case they showed, its severity, the fix taken into the plan and the
 test or run that covers it. A finding whose test belongs to a part that is not built yet names
-the row of ``signoff/pending`` that stands for it. The figures in the failing cases are hand
-estimates from reading the plan, not simulated; C1 came from a second reading of the plan. The
-figures of the runs that cover each case stand in the README, with the run that made them.
+the row of ``signoff/pending`` that stands for it. The figures in the failing cases of R1 to R8
+are hand estimates from reading the plan, not simulated, and C1 came from a second reading of
+the plan. R9 to R14 came from a review of the first cut on transistors, with review runs on its
+schematic, and R15 to R20 from a review of the revised plan. The figures of the runs that cover
+each case stand in the README, with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -84,3 +86,91 @@ figures of the runs that cover each case stand in the README, with the run that 
        including the Vds cross terms of M1, and be held to the two-tone transient at tt and
        slow_cold.
      - Not built yet: pending ``model`` and ``two-tone``.
+   * - R9
+     - At the first cut's sizes the coupling lost 0.68 to 0.95 dB of gain against the same
+       capacitors grounded at RF, because the cascode, twice as wide as M1, added more
+       capacitance at node x than its boosted transconductance was worth.
+     - serious
+     - Cascode cut to 24 um a section (a third of M1), Cc 18 um by 18 um with its bottom plate on
+       node x, and the input network centred so that the coupling's shift of the input
+       resonance does not cost gain at fast_cold.
+     - ``crosscouple`` at every corner: own rows ``gain_lift`` (at least 0.2 dB) and
+       ``m3_share_ratio`` (at most 0.7). ``make crosscouple`` prints the whole comparison.
+   * - R10
+     - The iref pin sat at vcas, 0.155 V under vdd at slow_cold, and the self-biased mirror left
+       no sizing that cures it.
+     - serious
+     - Wide-swing cascode mirror: the pin is vb, vcas comes from a stiff branch of its own, and
+       a start-up path (PMOS gated by vcas over an NMOS diode) holds the pin while vcas is low.
+     - ``power`` with its own row ``iref_headroom`` (at least 0.2 V) at every corner, and the
+       startup rows.
+   * - R11
+     - The gain peak lay at 1.90 GHz at tt and 1.84 GHz at the slow corners, and 2.0 GHz sat
+       1.3 dB under the peak at slow_hot.
+     - moderate
+     - Tank and input network re-centred (6 nH load coil, tank peak above 2.0 GHz). The peak row
+       was replaced by the band-edge rows of R17.
+     - ``ac`` prints the tilt and the peak of each mode at every corner.
+   * - R12
+     - Replica mismatch spread low-current power to 4.98 mW over the 16 samples at tt.
+     - moderate
+     - Replica kept at the density of M1 (R15), low-current ratio lowered with a 4.8 um switched
+       replica, so that the highest sample stays more than 5 % under the limit.
+     - ``power`` over the 16 fixed-seed samples at tt: own rows ``power_hg_mismatch`` and
+       ``power_lg_mismatch``, and the 3-sigma stretch rows.
+   * - R13
+     - The differential bench has no common-mode port, so a common-mode loop through the
+       coupling, the gate coils and the tank would pass every row.
+     - minor
+     - None in the circuit.
+     - Not built yet: pending ``common-mode``, a 4-port run with its own rows, which belongs to
+       the model's part of the work.
+   * - R14
+     - The transient settings damp a 2 GHz tone by about 0.3 dB, so a two-tone run with the same
+       settings would misread the third-order products.
+     - moderate
+     - The two-tone bench is to bound its time step at 1 ps or less and show its figure stable
+       when the step is halved.
+     - Not built yet: pending ``two-tone``.
+   * - R15
+     - A larger replica at the density of M1 needs a proportionally larger reference current,
+       more than it gives back in low-current power.
+     - moderate
+     - Replica kept at its size and density, nominal low-current current lowered instead. The
+       power bench counts the reference branch in every power figure.
+     - The mismatch power rows of R12.
+   * - R16
+     - A start-up path that conducts at all times takes a share of iref that moves with
+       temperature and corner.
+     - moderate
+     - The path conducts only while vcas is low (PMOS gate on vcas, about 0.6 V above the pin in
+       operation).
+     - ``startup`` with the reference before and after the supply, and ``current_ratio`` at every
+       corner.
+   * - R17
+     - A row on the peak frequency of a flat response is ill-conditioned, and the band edges
+       go unguarded.
+     - moderate
+     - The band edges are held instead of the peak.
+     - ``ac`` with its own rows ``tilt_hg`` and ``tilt_lg`` (at most 1 dB) at every corner.
+   * - R18
+     - The cascode's gate-drain capacitance, driven by an output swinging about five times node
+       x, weakens the gate division and raises the break-even capacitance at node x.
+     - moderate
+     - Cascode sized with the full division in view, crossings drawn on the node x side with the
+       bottom plates on node x.
+     - The coupling rows of R9 on the extracted core.
+   * - R19
+     - When hg rises, section B's discharged gates pull charge from vcas and the core current
+       spikes.
+     - serious
+     - vcas is a stiff pull from vdd (about 1 kohm) with a 1.35 pF reservoir, so the dip stays at
+       a few millivolts.
+     - ``startup`` toggles hg both ways after settling: own rows ``mode_overshoot`` (at most
+       20 %) and ``mode_settle`` (at most 2 % after 1 us) at every corner.
+   * - R20
+     - After extraction each RF device is simulated finger by finger, and nothing showed that CI
+       still fits in 30 minutes.
+     - moderate
+     - Each bench timed once on the extracted core at one corner before the CI set was fixed.
+     - The bench times in the design notes.
