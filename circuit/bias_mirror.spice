@@ -1,14 +1,17 @@
 * wide-swing cascode mirror
 .subckt bias_mirror vb vcas rsw vdd vss
-* replica cascode near the current density of m3
-xm3r vb vcas r vss sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+* replica cascode near the current density of m3. the replicas carry dc
+* only and take the plain model: with the rf model their gate nets would mark
+* every device on vb and vcas as rf after extraction, and the start-up pmos,
+* deep in cut-off, then stalls the transient
+xm3r vb vcas r vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * replica input device, two 2 um fingers against 72 in m1 (ratio 36)
-xm1r r vb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+xm1r r vb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * added in low-current mode by the source switch in mode_switch. 2.4 um
 * fingers keep the highest mismatch sample of low-current power 5 % under its limit
-xm1s r vb rsw vss sg13_lv_nmos w=4.8u l=0.13u ng=2 rfmode=1
+xm1s r vb rsw vss sg13_lv_nmos w=4.8u l=0.13u ng=2
 
 * vcas branch, a pull from vdd into an m3-like diode over a triode device.
 * vcas must sit within 30 mV of vdd at slow_cold to leave m1 its 0.2 V,
