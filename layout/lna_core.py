@@ -316,12 +316,13 @@ def drop(drawing, pad, to_y, x=None):
     return x
 
 
-def jog(drawing, pad, x, to_y):
-    """metal1 pad up to metal3, sideways to x, then to a metal2 bus at to_y"""
-    center = pad.center()
-    drawing.stack("metal1", "metal3", center.x - 0.3, center.y - 0.3, center.x + 0.3, center.y + 0.3)
-    drawing.hwire("metal3", min(center.x, x) - 0.15, max(center.x, x) + 0.15, center.y, 0.3)
-    return drop(drawing, db.DBox(x - 0.15, center.y - 0.15, x + 0.15, center.y + 0.15), to_y)
+def jog(drawing, bar, x, to_y):
+    """a source bar up to metal3 on its outer side, sideways to x, then to a metal2 bus at to_y"""
+    middle = bar.center().x
+    y = bar.top - 0.3 if to_y > bar.top else bar.bottom + 0.3
+    drawing.stack("metal1", "metal3", middle - 0.3, y - 0.3, middle + 0.3, y + 0.3)
+    drawing.hwire("metal3", min(middle, x) - 0.15, max(middle, x) + 0.15, y, 0.3)
+    return drop(drawing, db.DBox(x - 0.15, y - 0.15, x + 0.15, y + 0.15), to_y)
 
 
 def bus(drawing, y, xs):
@@ -487,53 +488,30 @@ def cascode_pair(drawing, pair):
 
 
 def bias_mirror(drawing, vb_y):
-    """one row below the iref trunk with its buses in between; m1r and m1s beside the axis"""
+    """one row of plain transistors below the iref trunk, its buses in between; m1r and m1s on
+    either side of the axis"""
     sizes = SIZES["bias_mirror"]
     lines = {name: vb_y - 0.9 * index for index, name in enumerate(["vb", "vcas", "r", "rsw", "s", "c"])}
     reach = {name: [] for name in lines}
     row_y = lines["c"] - 6.5
-
-    # replicas: bars and a gate drop between them, all up to the buses
-    m1r = rf_nmos(drawing, -5.48, row_y, *sizes["m1r"])
-    m1s = rf_nmos(drawing, 1.2, row_y, *sizes["m1s"], mirror=True)
-    m3r = rf_nmos(drawing, -10.2, row_y, *sizes["m3r"])
-    for device in (m1r, m1s, m3r):
-        device.gate_x = (device.source_x + device.drain_x) / 2
-        pad = device.gate_pad
-        drawing.via(1, device.gate_x, pad.center().y)
-
-    def bar(device, x, name):
-        gate = x == device.gate_x
-        bottom = device.gate_pad.bottom if gate else device.stripes[0].bottom - 0.1
-        drawing.vwire("metal3", x, bottom, lines[name] + 0.2, 0.3 if gate else device.bar)
-        drawing.via(1, x, lines[name])
-        reach[name].append(x)
-
-    bar(m3r, m3r.drain_x, "vb")
-    bar(m3r, m3r.gate_x, "vcas")
-    bar(m3r, m3r.source_x, "r")
-    bar(m1r, m1r.gate_x, "vb")
-    bar(m1r, m1r.drain_x, "r")
-    bar(m1s, m1s.gate_x, "vb")
-    bar(m1s, m1s.drain_x, "r")
-    bar(m1s, m1s.source_x, "rsw")
-    guard = m1r.guard
-    drawing.vwire("metal3", m1r.source_x, guard.bottom + 0.03, m1r.stripes[-1].top + 0.1, m1r.bar)
-    drawing.stack("metal1", "metal3", m1r.source_x - 0.25, guard.bottom + 0.03, m1r.source_x + 0.25,
-                  guard.bottom + 0.35)
-
-    # vcas branch and start-up path
     active_y = row_y + 1.5
-    mc1 = mos(drawing, "nmos", -18.5, active_y, sizes["mc1"])
-    mc3 = mos(drawing, "nmos", -12.3, active_y, sizes["mc3"])
-    msn = mos(drawing, "nmos", 7.5, active_y, sizes["msn"])
+
+    # gates and drains up to the buses, sources down to the vss rail or sideways and up
     msp = mos(drawing, "pmos", -24.5, active_y, sizes["msp"])
-    for pad, name in ((mc1.drain_bar, "c"), (mc1.gate_pad, "vcas"), (mc3.drain_bar, "vcas"),
-                      (mc3.gate_pad, "vcas"), (msn.drain_bar, "s"), (msn.gate_pad, "s"),
-                      (msp.drain_bar, "s"), (msp.gate_pad, "vcas")):
+    mc1 = mos(drawing, "nmos", -17.0, active_y, sizes["mc1"])
+    mc3 = mos(drawing, "nmos", -10.0, active_y, sizes["mc3"])
+    m3r = mos(drawing, "nmos", -6.0, active_y, sizes["m3r"])
+    m1r = mos(drawing, "nmos", -2.6, active_y, sizes["m1r"])
+    m1s = mos(drawing, "nmos", 1.28, active_y, sizes["m1s"], mirror=True)
+    msn = mos(drawing, "nmos", 5.5, active_y, sizes["msn"])
+    for pad, name in ((msp.drain_bar, "s"), (msp.gate_pad, "vcas"), (mc1.drain_bar, "c"), (mc1.gate_pad, "vcas"),
+                      (mc3.drain_bar, "vcas"), (mc3.gate_pad, "vcas"), (m3r.drain_bar, "vb"),
+                      (m3r.gate_pad, "vcas"), (m1r.drain_bar, "r"), (m1r.gate_pad, "vb"), (m1s.drain_bar, "r"),
+                      (m1s.gate_pad, "vb"), (msn.drain_bar, "s"), (msn.gate_pad, "s")):
         reach[name].append(drop(drawing, pad, lines[name]))
-    reach["c"].append(jog(drawing, mc3.source_bar, mc3.active.right + 0.75, lines["c"]))
-    reach["vb"].append(jog(drawing, msp.source_bar, msp.active.right + 0.75, lines["vb"]))
+    for device, x, name in ((msp, msp.active.right + 0.75, "vb"), (mc3, mc3.active.right + 0.75, "c"),
+                            (m3r, m3r.active.right + 0.75, "r"), (m1s, 0.5, "rsw")):
+        reach[name].append(jog(drawing, device.source_bar, x, lines[name]))
     ntap = tap(drawing, "ntap1", msp.active.left - 2.0, msp.source_bar.bottom - 0.6)
     drawing.box("metal1", ntap.pad.right - 0.1, msp.source_bar.bottom, msp.source_bar.left + 0.1,
                 msp.source_bar.top)
@@ -543,15 +521,14 @@ def bias_mirror(drawing, vb_y):
     drawing.box("nwell", ring.left - 1.1, ring.bottom - 1.1, msp.active.right + 0.6,
                 max(msp.active.top + 0.6, ring.top + 1.1))
 
-    # vss rail under the row
+    # vss rail under the row, substrate ties at both ends
     rail_y = row_y - 1.5
-    rail = drawing.box("metal1", -19.0, rail_y - 0.4, 14.0, rail_y + 0.4)
-    for device in (mc1, msn):
+    rail = drawing.box("metal1", -21.4, rail_y - 0.4, 14.0, rail_y + 0.4)
+    for device in (mc1, m1r, msn):
         drawing.box("metal1", device.source_bar.left, rail_y, device.source_bar.right, device.source_bar.top)
-    for device in (m1r, m1s, m3r):
-        drawing.box("metal1", device.guard.left + 0.1, rail_y, device.guard.left + 0.3, device.guard.bottom + 0.3)
-    ptap = tap(drawing, "ptap1", 10.5, active_y)
-    drawing.box("metal1", ptap.pad.left, rail_y, ptap.pad.right, ptap.pad.bottom + 0.1)
+    for x in (-20.7, 9.0):
+        ptap = tap(drawing, "ptap1", x, active_y)
+        drawing.box("metal1", ptap.pad.left, rail_y, ptap.pad.right, ptap.pad.bottom + 0.1)
 
     rv = rppd(drawing, 14.5, active_y - 0.5, sizes["rv"])
     reach["vcas"].append(drop(drawing, rv.ends[1], lines["vcas"]))

@@ -4,8 +4,8 @@ yamrx is the low-noise amplifier of a 2.0 GHz receive front end on IHP SG13G2. I
 cascode with inductive source degeneration, whose common-gate devices are capacitively
 cross-coupled: a cap_cmim capacitor runs from each cascode's source to the gates of the opposite
 cascode, so the cascode gate swings against its source and its effective transconductance rises
-by 1 + k (k is about 0.75 here). A mode pin selects high gain or a low-current mode. The amplifier
-has no trim.
+by 1 + k, k being the capacitive division at the cascode gate. A mode pin selects high gain or a
+low-current mode. The amplifier has no trim.
 
 ```
    inp --Lg--+                                               +--Ld-- vdd
@@ -13,13 +13,13 @@ has no trim.
                        |   |              ^ gates    |  Rload, Ctune, shunt
                        Rb  sp--Ls--vss    | Cc from xn
                        |                  |
-                       vb <--Rk-- vcas = iref      (M3r, M1r replica, switched M1r finger)
+   iref = vb --> M3r (gate vcas) --> M1r, switched M1s        vdd --> vcas branch, start-up path
                        |                  |
                        Rb  sn--Ls--vss    | Cc from xp
                        |   |              v gates    |
    inn --Lg--+-- gn --Cdc--+-- M1 (Cx) --xn-- M3A, M3B --+-- outn
                                                      +--Ld-- vdd
-   hg --> mode_switch: extra replica finger on, vcasb cut and grounded, tank shunt on (when hg = 0)
+   hg --> mode_switch: M1s on, vcasb cut and grounded, tank shunt on (when hg = 0)
 ```
 
 The gate, source and load coils (Lg, Ls, Ld) are lumped models outside the drawn core. Every MOS
@@ -32,7 +32,7 @@ device is sg13_lv, every resistor rppd and every capacitor cap_cmim.
 | inp, inn | input | RF input, 100 ohm differential, DC-isolated inside |
 | outp, outn | output | RF output, DC at vdd through the load coils, each loaded by 150 fF |
 | hg | input | mode: 1 is high gain, 0 is low current (CMOS level) |
-| iref | input | 100 uA bias reference into the IP; the pin sits at vcas, 0.92 V at slow_cold in high-gain mode (schematic, `startup` bench of the sign-off run below) |
+| iref | input | 100 uA bias reference into the IP; the pin is the mirror's gate node vb, one Vgs above vss (headroom to vdd in the results) |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | ground and substrate |
 
@@ -79,13 +79,13 @@ clean clone took 2 min 0 s on 8 cores, of which `signoff run` took about 90 s.
 
 | Block | File | Contents |
 |---|---|---|
-| bias_mirror | circuit/bias_mirror.spice | iref-biased cascoded mirror: Rk, replica M3r and M1r, switched M1r finger |
+| bias_mirror | circuit/bias_mirror.spice | wide-swing cascode mirror: replica M3r and M1r, switched replica M1s, vcas branch, start-up path, vcas reservoir |
 | input_pair | circuit/input_pair.spice | M1 pair, Cx and Cdc, gate bias resistors Rb |
 | cascode_pair | circuit/cascode_pair.spice | M3A and M3B pairs, coupling capacitors Cc, gate bias resistors Rc |
 | mode_switch | circuit/mode_switch.spice | hg inverter, replica finger switch, vcasb switches, tank shunt |
 | output_tank | circuit/output_tank.spice | load resistor and tuning capacitor a side |
 | coil | circuit/coil.spice | lumped coil: L, series loss for the stated Q at 2 GHz, shunt C |
-| lna_core | circuit/lna_core.spice | the core to be drawn: the five blocks above |
+| lna_core | circuit/lna_core.spice | the drawn core: the five blocks above |
 | lna | circuit/lna.spice | the IP: lna_core with its gate (Q 15), source and load (Q 10) coils |
 
 The testbenches in bench/ are plain ngspice decks. Each drives the IP from a 100 ohm differential
