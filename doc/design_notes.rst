@@ -113,3 +113,44 @@ Testbench faults
 In the power bench a vector named ``iref`` (the reference current) shadowed the node ``iref``,
 so the pin voltage read as 0.1 mA and the headroom as the whole supply. The pin voltage is now
 taken before the current vector is made.
+
+RF model after extraction
+-------------------------
+
+After extraction the power bench at slow_cold stalled after the change into low-current mode.
+Signoff gives a drawn transistor the RF model when its gate net is the gate of an RF device in
+the schematic, and the replica cascode (then on the RF model) has its gate on vcas. The start-up
+PMOS, whose gate is vcas too and which sits in cut-off in operation, was therefore simulated
+with the non-quasi-static network and chattered as section B did. The replicas, which carry DC
+only, now use the plain model, and no bias net is marked as RF. The 16 dummy fingers of the
+input row stay in the extracted netlist with every terminal on vss.
+
+Bench times on the extracted core
+---------------------------------
+
+Each bench was timed once on the extracted core at tt with ``signoff sim signoff/lna.toml BENCH
+--corner tt --samples 0``, on a machine that was running other simulations at the same time.
+The core has 257 devices after extraction, 168 of them RF fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Time
+   * - ac
+     - 6 s
+   * - sparam
+     - 15 s
+   * - noise
+     - 4 s
+   * - power
+     - 34 s
+   * - startup
+     - 260 s
+   * - function
+     - 110 s
+   * - crosscouple
+     - 17 s
+
+The function bench runs 20 times in a sign-off (four corners and 16 mismatch samples at tt) and
+the power bench 20 times, so CI stays well within 30 minutes on 8 cores. All benches stay in CI.

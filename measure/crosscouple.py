@@ -12,6 +12,7 @@ from measure.contributions import noise_sources
 ROOT = Path.cwd()
 CELL = "lna_core"
 GROUND = "vss"
+CORE = "xdut.xcore"
 GATE = re.compile(r"(^|_)(g[ab][pn])$")
 NODE_X = re.compile(r"(^|_)x[pn]$")
 OUTPUT = re.compile(r"(^|_)out[pn]$")
@@ -147,8 +148,10 @@ def cascode_share(log, devices):
     total, sources = noise_sources(log)
     power = 0.0
     for device in devices:
-        # ngspice names a device inside a subckt call after its whole path and adds its own element name
-        entry = re.compile(rf"(^|\.){re.escape(device)}(\.[^.]+)?$")
+        # ngspice names a device inside a subckt call after its whole path and adds its own element
+        # name. the path starts at the benches' core instance, so that a bench cell such as the hg
+        # driver, whose devices also count from x0, is never taken for the core
+        entry = re.compile(rf"(^|\.){re.escape(CORE)}\.{re.escape(device)}(\.[^.]+)?$")
         matches = [name for name in sources if entry.search(name)]
         if len(matches) != 1:
             raise MeasureError(f"{len(matches)} noise entries for cascode device {device}, exactly one expected")
@@ -169,7 +172,9 @@ def deck(bench, header, netlist, extra=""):
         body, count = re.subn(r"(?m)^(noise .*)$", r"\1 1", body)
         if count != 1:
             raise MeasureError(f"bench {bench} has {count} noise lines, 1 expected")
-    return f"* {bench} for the cross-coupling comparison\n.include {header}\n.include {netlist}\n.include {stdcells}\n{body}"
+    # the hg driver comes with the netlist when signoff lists it, and from the kit otherwise
+    cells = "" if re.search(r"(?im)^\.subckt\s+sg13g2_inv_1\b", Path(netlist).read_text()) else f".include {stdcells}\n"
+    return f"* {bench} for the cross-coupling comparison\n.include {header}\n.include {netlist}\n{cells}{body}"
 
 
 def simulate(folder, name, text):

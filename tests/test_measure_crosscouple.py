@@ -120,11 +120,18 @@ def test_cascode_share(text):
 @pytest.mark.parametrize("text, listing, words", [
     (SCHEMATIC, NOISE.replace("xcascode.xm3bn.", "xcascode.xm3bq."), "0 noise entries for cascode device xcascode.xm3bn"),
     (EXTRACTED, NOISE.replace("xcore.x4.", "xcore.x40."), "0 noise entries for cascode device x4"),
-    (EXTRACTED, NOISE + "onoise_total_n.xdrive.x3.nsg13_lv_nmos = 1.0e-09\n", "2 noise entries for cascode device x3"),
+    (EXTRACTED, NOISE + "onoise_total_n.xdut.xcore.x3.nsg13_lv_pmos = 1.0e-09\n", "2 noise entries for cascode device x3"),
 ], ids=["schematic_missing", "extracted_missing", "ambiguous"])
 def test_cascode_entry_fails(text, listing, words):
     with pytest.raises(MeasureError, match=words):
         cascode_share(listing, cascode_devices(Netlist(text)))
+
+
+def test_cascode_share_ignores_bench_cells():
+    # the hg driver's devices count from x0 as the extracted core's do
+    listing = NOISE + "onoise_total_n.xdrive.x3.nsg13_lv_nmos = 1.0e-09\n"
+    assert cascode_share(listing, cascode_devices(Netlist(EXTRACTED))) == pytest.approx(
+        cascode_share(NOISE, cascode_devices(Netlist(EXTRACTED))), rel=1e-12)
 
 
 # figures

@@ -53,7 +53,7 @@ measure.crosscouple is the command of the crosscouple bench. It starts in the pr
 | m3_share_ratio | m3_share_coupled_pct / m3_share_grounded_pct |
 | gain_M_db, nf_M_db, m3_share_M_pct | gain, noise figure and cascode noise share of variant M (coupled, grounded) |
 
-Devices are found by their nets, because an extracted netlist has instance names of its own. The netlist must define .subckt lna_core, and every subckt it calls is searched. A net is a cascode gate when its name matches `(^|_)g[ab][pn]$`, node x when it matches `(^|_)x[pn]$` and an output when it matches `(^|_)out[pn]$`, so both the schematic's local nets (gap inside cascode_pair) and the extracted netlist's flat names (xcascode_gap) are found. A coupling capacitor is a cap_cmim instance (x or c) with one terminal on a gate net and the other on node x, in either order. Exactly four must be found, one on each of gap, gan, gbp and gbn, and each must join a gate of one side to node x of the other. A cascode device is a MOS instance (x or m, model ending in nmos or pmos) with its source on node x and its drain on an output. Magic writes drain and source of a finger in either order, so the reverse order is taken as well. Its noise entry is the device total in ngspice's listing whose name ends in the device's instance path below lna_core, with at most one element name after it (n.xdut.xcore.xcascode.xm3ap1.nsg13_lv_nmos for xcascode.xm3ap1). Every cascode device must have exactly one entry.
+Devices are found by their nets, because an extracted netlist has instance names of its own. The netlist must define .subckt lna_core, and every subckt it calls is searched. A net is a cascode gate when its name matches `(^|_)g[ab][pn]$`, node x when it matches `(^|_)x[pn]$` and an output when it matches `(^|_)out[pn]$`, so both the schematic's local nets (gap inside cascode_pair) and the extracted netlist's flat names (xcascode_gap) are found. A coupling capacitor is a cap_cmim instance (x or c) with one terminal on a gate net and the other on node x, in either order. Exactly four must be found, one on each of gap, gan, gbp and gbn, and each must join a gate of one side to node x of the other. A cascode device is a MOS instance (x or m, model ending in nmos or pmos) with its source on node x and its drain on an output. Magic writes drain and source of a finger in either order, so the reverse order is taken as well. Its noise entry is the device total in ngspice's listing whose name ends in the testbenches' core instance xdut.xcore and the device's instance path below lna_core, with at most one element name after it (n.xdut.xcore.xcascode.xm3ap1.nsg13_lv_nmos for xcascode.xm3ap1). Devices of other bench cells, such as the extracted hg driver, whose names also count from x0, are never taken. Every cascode device must have exactly one entry.
 
 ## Windows
 
