@@ -2,9 +2,12 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/lna.toml
 BENCHES := ac noise sparam power startup function
 
+# the kit's pcells need a python with the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
+
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all venv check signoff crosscouple clean
+.PHONY: all venv check signoff crosscouple crossings layout layout-png clean
 
 all: $(PYTHON)
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --schematic --samples 0
@@ -19,26 +22,22 @@ $(PYTHON): requirements.txt
 check: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
 	signoff run $(CONFIG)
+	signoff run signoff/lna_core.toml
 
-crosscouple: $(PYTHON)
+crosscouple: $(PYTHON) layout
 	signoff sim $(CONFIG) crosscouple --corner tt
 
-clean:
-	rm -rf build
-
-.PHONY: crossings
-crossings: $(PYTHON)
+crossings: $(PYTHON) layout
 	$(PYTHON) bench/crossings.py
 
-# the kit's pcells need a python with the klayout module
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
-
-.PHONY: layout layout-png
 layout:
 	mkdir -p build/layout
 	$(LAYOUT_PYTHON) layout/lna_core.py build/layout/lna_core.gds
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/picture.py build/layout/lna_core.gds doc/lna_core_layout.png
+
+clean:
+	rm -rf build

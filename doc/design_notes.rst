@@ -72,8 +72,8 @@ The lift at 2.0 GHz also depends on where the input resonance sits. With the cou
 cascode presents a lower impedance at node x, so the Miller multiplication of M1's gate-drain
 capacitance falls and the input resonance moves up by a few per cent. At fast_cold, where the
 input network already peaks above 2.0 GHz, a gate coil of 8.6 nH gave a lift of -0.03 dB while
-the output side alone gained 0.3 dB. The gate coil went back to 9.6 nH, which centres the input
-at fast_cold.
+the output side alone gained 0.3 dB. The gate coil went back to 9.6 nH on the schematic, which
+centres the input at fast_cold, and to 9.0 nH once the extracted core's gate capacitance was in.
 
 vcas headroom
 -------------
@@ -107,6 +107,14 @@ its input network has about half the real part and a higher Q. The source coil w
 to 1.25 nH and the tank shunt from 4 um by 2.6 um to 4 um by 9 um, which brought every tilt
 under 0.9 dB on the schematic at a cost of about 1.5 dB of high-gain gain.
 
+The extracted core peaked lower again, and low-current mode tilted 1.25 dB at slow_hot
+(``ac``-equivalent scratch run on the extracted netlist). The off-core coils were re-centred
+(gate coil 9.0 nH, load coil 5.8 nH) and the shunt lengthened to 4 um by 14 um. The worst tilts
+of the sign-off run are then 0.92 dB (high gain, fast_cold) and 0.94 dB (low current, slow_hot),
+with little margin either way, because a 10 % MIM corner moves both resonances by 5 % and the
+two corners pull the band edges in opposite directions. At the crossing of slow transistors with
+fast passives the low-current tilt reaches 1.003 dB (crossing runs).
+
 Testbench faults
 ----------------
 
@@ -122,7 +130,11 @@ Signoff gives a drawn transistor the RF model when its gate net is the gate of a
 the schematic, and the replica cascode (then on the RF model) has its gate on vcas. The start-up
 PMOS, whose gate is vcas too and which sits in cut-off in operation, was therefore simulated
 with the non-quasi-static network and chattered as section B did. The replicas, which carry DC
-only, now use the plain model, and no bias net is marked as RF. The 16 dummy fingers of the
+only, now use the plain model, and no bias net is marked as RF.
+
+While the kit inverter that drives hg in every bench had no layout listed, signoff reported each
+deck row as met on the schematic, although lna_core was extracted. The inverter is now listed
+with the kit's own layout, so every cell of the benches is extracted. The 16 dummy fingers of the
 input row stay in the extracted netlist with every terminal on vss.
 
 Bench times on the extracted core

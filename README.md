@@ -38,42 +38,64 @@ device is sg13_lv, every resistor rppd and every capacitor cap_cmim.
 
 ## Results
 
-Worst value over the corners tt, slow_cold, slow_hot and fast_cold (and 16 mismatch samples for
-function_tt), from `signoff run signoff/lna.toml` on the schematic, as .ci/run ran it on a clean
-clone on 2026-12-23 (SIGNOFF OPEN). The core is not drawn yet, so no figure comes from an
-extracted layout, and none from the model.
+Worst value over the corners tt, slow_cold, slow_hot and fast_cold (and the 16 fixed-seed mismatch
+samples at tt where a row has them), from `signoff run signoff/lna.toml` as .ci/run ran it on a
+clean clone on 2026-12-24 (SIGNOFF OPEN, only the model's rows open). Every figure comes from the
+extracted layout of lna_core, simulated with its coils and testbench around it. The bench's hg
+driver is the kit's inverter, extracted from the kit's layout as well. No figure comes from the
+model yet.
 
-| Row | Limit | Figure | Corner | Source |
-|---|---|---|---|---|
-| gain_hg | at least 14 dB | 17.29 dB | slow_hot | schematic |
-| nf_hg | at most 4.0 dB | 2.69 dB | slow_hot | schematic |
-| nf_hg_stretch | at most 3.0 dB at tt | 2.25 dB | tt | schematic |
-| gain_lg | at least 8 dB | 12.31 dB | fast_cold | schematic |
-| iip3_lg | at least -14 dBm | not measured (model not built) | | |
-| s11_hg | at most -8 dB | -12.01 dB | fast_cold | schematic |
-| s11_lg | at most -8 dB | -11.33 dB | slow_hot | schematic |
-| k_hg, k_lg | above 1 | 47.70, 89.24 | tt, slow_hot | schematic |
-| delta_hg, delta_lg | below 1 | 0.929, 0.913 | slow_cold, slow_hot | schematic |
-| power_hg | at most 10 mW at tt | 8.47 mW | tt | schematic |
-| power_lg | at most 5 mW at tt | 4.66 mW | tt | schematic |
-| function_tt | margin at least 0 dB | 3.34 dB | tt, mismatch sample 10 | schematic |
-| function | margin at least 0 dB | 2.69 dB | slow_hot | schematic |
-| model_gain_hg, model_gain_lg | within 1 dB | not measured (model not built) | | |
-| current_ratio | at most 0.6 | 0.561 | slow_hot | schematic |
-| vds_m1_min | at least 0.2 V | 0.213 V | fast_cold | schematic |
-| startup_overshoot | at most 50 mV | 0 mV | every corner | schematic |
-| startup_settle | at most 2 % | 0.0004 % | slow_hot | schematic |
-| swing_max | at most 0.3 V | 0.058 V | fast_cold | schematic |
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| gain_hg | at least 14 dB | 17.16 dB | fast_cold |
+| nf_hg | at most 4.0 dB | 2.64 dB | slow_hot |
+| nf_hg_stretch | at most 3.0 dB at tt | 2.11 dB | tt |
+| gain_lg | at least 8 dB | 14.77 dB | slow_hot |
+| iip3_lg | at least -14 dBm | not measured (model not built) | |
+| s11_hg | at most -8 dB | -13.31 dB | fast_cold |
+| s11_lg | at most -8 dB | -9.41 dB | slow_hot |
+| k_hg, k_lg | above 1 | 48.2, 84.2 | slow_hot, fast_cold |
+| delta_hg, delta_lg | below 1 | 0.873, 0.859 | slow_cold |
+| power_hg | at most 10 mW at tt | 8.30 mW | tt |
+| power_lg | at most 5 mW at tt | 4.19 mW | tt |
+| power_hg_mismatch, power_lg_mismatch | every sample within 10, 5 mW | 9.02, 4.60 mW | tt, sample 5 |
+| power_hg_3sigma, power_lg_3sigma (stretch) | at most 10, 5 mW | 9.60, 4.80 mW | tt |
+| function_tt | margin at least 0 dB | 3.49 dB | tt, sample 12 |
+| function | margin at least 0 dB | 3.20 dB | fast_cold |
+| model_gain_hg, model_gain_lg | within 1 dB | not measured (model not built) | |
+| current_ratio | at most 0.6 | 0.513 | fast_cold |
+| vds_m1_min | at least 0.2 V | 0.224 V | slow_cold |
+| iref_headroom | at least 0.2 V | 0.366 V | slow_cold |
+| startup_overshoot | at most 50 mV | 0 mV | every corner |
+| startup_settle | at most 2 % | 0.0002 % | fast_cold |
+| mode_overshoot | at most 20 % | 0.000001 % | fast_cold |
+| mode_settle | at most 2 % | 0.0012 % | fast_cold |
+| swing_max | at most 0.3 V | 0.053 V | slow_cold |
+| tilt_hg | at most 1 dB | 0.92 dB | fast_cold |
+| tilt_lg | at most 1 dB | 0.94 dB | slow_hot |
+| gain_lift | at least 0.2 dB | 0.25 dB | fast_cold |
+| m3_share_ratio | at most 0.7 | 0.59 | fast_cold |
 
-The cross-coupling comparison (`make crosscouple`, tt, schematic) gives 17.87 dB and 2.25 dB NF
-with the coupling, against 18.72 dB and 2.26 dB with the same capacitors taken from the opposite
-source to vss. The cascodes carry 2.6 % and 2.3 % of the output noise. At this size the coupling
-costs 0.85 dB of gain and buys no noise figure, because the capacitance it adds at node x
-outweighs its gain in transconductance.
+`signoff run signoff/lna_core.toml` ends SIGNOFF PASS: DRC clean, LVS match (58 devices, 10
+ports), gain_hg_core 17.16 dB worst (fast_cold), and the own rule script finds no LU.b or
+wide-line spacing violation. The drawn core measures 35,319 um2 (doc/lna_core_layout.png, from
+`make layout-png`). Both planted faults are caught: the coupling tied to its own side in
+schematic and drawing alike drops high-gain gain to about 10 dB, and the same slip in the drawing
+alone fails LVS.
 
-Run time (R7 of the design review): one `function` run at tt takes 21 s on one core
-(`signoff sim signoff/lna.toml function --corner tt --samples 0`), and the whole `.ci/run` on a
-clean clone took 2 min 0 s on 8 cores, of which `signoff run` took about 90 s.
+The cross-coupling comparison runs in CI at every corner (`make crosscouple` runs it at tt). With
+the coupling against the same capacitors taken from node x to vss, on the extracted core:
+
+| Corner | Gain coupled, grounded | NF coupled, grounded | Cascode noise share coupled, grounded |
+|---|---|---|---|
+| tt | 17.64, 17.22 dB | 2.11, 2.17 dB | 0.77, 1.33 % |
+| slow_cold | 17.92, 17.28 dB | 1.98, 2.05 dB | 0.79, 1.48 % |
+| slow_hot | 17.67, 16.97 dB | 2.64, 2.74 dB | 1.22, 2.24 % |
+| fast_cold | 17.16, 16.91 dB | 1.79, 1.83 dB | 0.56, 0.95 % |
+
+The crossing runs (`make crossings`, outside CI) are recorded in doc/crossings.rst. The whole
+`.ci/run` on a clean clone took 12 min 43 s on 8 cores, and the time of each bench on the
+extracted core is in the design notes.
 
 ## Blocks
 
@@ -102,12 +124,15 @@ is listed in `signoff/pending`.
 
 ```
 make          # every bench at tt on the schematic, with a table of results
+make layout   # build/layout/lna_core.gds from layout/lna_core.py
 make check    # the project's own tests
 ```
 
 Both commands set up their Python environment (build/venv, from requirements.txt) on first use.
-`make signoff` runs the whole sign-off, `make crosscouple` the coupling comparison, and `.ci/run`
-what CI runs.
+`make signoff` runs the whole sign-off, `make crosscouple` the coupling comparison, `make
+crossings` the crossing runs, `make layout-png` the layout picture, and `.ci/run` what CI runs.
+The layout script and the rule script need a Python with the klayout module ($PYTHON_EXE or
+/usr/bin/python3 for the kit's PCells, the venv's pinned klayout for layout/rules.py).
 
 Design review findings are kept in doc/design_review.rst and the failures met while designing in
 doc/design_notes.rst.
