@@ -94,7 +94,7 @@ the coupling against the same capacitors taken from node x to vss, on the extrac
 | fast_cold | 17.16, 16.91 dB | 1.79, 1.83 dB | 0.56, 0.95 % |
 
 The crossing runs (`make crossings`, outside CI) are recorded in doc/crossings.rst. The whole
-`.ci/run` on a clean clone took 12 min 43 s on 8 cores, and the time of each bench on the
+`.ci/run` on a clean clone took 10 min 9 s on 8 cores, and the time of each bench on the
 extracted core is in the design notes.
 
 ## Blocks
