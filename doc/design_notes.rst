@@ -64,7 +64,7 @@ Cascode and coupling sizes
 With the cascode twice as wide as the input device the coupling cost 0.85 dB of gain. The
 cascode was cut to 24 um a section (48 um a side, a third of M1) and Cc to 18 um by 18 um, the
 top plate on the cascode gate so that the bottom plate's parasitic loads node x. A sweep of the
-section width from 36 um to 16 um on the schematic showed the gain lift rising as the cascode
+section width from 36 um to 16 um (scratch ac and noise runs on the schematic, coupled and grounded) showed the gain lift rising as the cascode
 shrinks, while the input devices lose drain-source voltage at slow_cold. 24 um is the narrowest
 section that keeps ``vds_m1_min`` above 0.2 V there.
 
@@ -72,7 +72,7 @@ The lift at 2.0 GHz also depends on where the input resonance sits. With the cou
 cascode presents a lower impedance at node x, so the Miller multiplication of M1's gate-drain
 capacitance falls and the input resonance moves up by a few per cent. At fast_cold, where the
 input network already peaks above 2.0 GHz, a gate coil of 8.6 nH gave a lift of -0.03 dB while
-the output side alone gained 0.3 dB. The gate coil went back to 9.6 nH on the schematic, which
+the output side alone gained 0.3 dB (same scratch runs, schematic). The gate coil went back to 9.6 nH on the schematic, which
 centres the input at fast_cold, and to 9.0 nH once the extracted core's gate capacitance was in.
 
 vcas headroom
@@ -88,8 +88,8 @@ because M1r stays saturated with its drain near its gate.
 Transient stall at fast_cold
 ----------------------------
 
-The power bench at fast_cold ran for more than 10 minutes without finishing after the first
-resize. In low-current mode section B's gates go to vss while node x sits near 0.47 V, and the
+The power bench at fast_cold (``signoff sim``, schematic) ran for more than 10 minutes without
+finishing after the first resize. In low-current mode section B's gates go to vss while node x sits near 0.47 V, and the
 non-quasi-static nodes of the RF model (``rfmode=1``) chattered at the 1e-14 level, which held
 the time step near 1 ps. Looser ``chgtol`` helped but would have loosened the charge control of
 every small-signal transient. Section B is now drawn and simulated without the RF model, and
@@ -98,7 +98,8 @@ the bench takes 5 s at fast_cold.
 Band edges
 ----------
 
-The gain peak sat at 1.92 GHz at slow_hot and 2.06 GHz at fast_cold, and the MIM corners (10 %
+The gain peak sat at 1.92 GHz at slow_hot and 2.06 GHz at fast_cold (scratch ac runs on the
+schematic), and the MIM corners (10 %
 either way) move both resonances by about 5 %. With a 4.7 nH load the output tank had a loaded
 Q near 3.5 and the tilt reached 1.5 dB at the slow corners. The load coil was raised to 6 nH
 with a smaller tuning capacitor, and the tank was tuned above 2.0 GHz so that its rising edge

@@ -162,7 +162,6 @@ def cascode_share(log, devices):
 # simulations
 
 def deck(bench, header, netlist, extra=""):
-    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     body = (ROOT / "bench" / f"{bench}.sp").read_text().split("\n", 1)[1]
     body = body.replace(".include fixture.spice", f".include {ROOT}/bench/fixture.spice")
     body = body.replace(".include ../circuit/lna.spice", f".include {ROOT}/circuit/lna.spice")
@@ -172,9 +171,8 @@ def deck(bench, header, netlist, extra=""):
         body, count = re.subn(r"(?m)^(noise .*)$", r"\1 1", body)
         if count != 1:
             raise MeasureError(f"bench {bench} has {count} noise lines, 1 expected")
-    # the hg driver comes with the netlist when signoff lists it, and from the kit otherwise
-    cells = "" if re.search(r"(?im)^\.subckt\s+sg13g2_inv_1\b", Path(netlist).read_text()) else f".include {stdcells}\n"
-    return f"* {bench} for the cross-coupling comparison\n.include {header}\n.include {netlist}\n{cells}{body}"
+    # the hg driver comes with the netlist, because the bench lists it among its cells
+    return f"* {bench} for the cross-coupling comparison\n.include {header}\n.include {netlist}\n{body}"
 
 
 def simulate(folder, name, text):
@@ -228,7 +226,7 @@ def comparison(coupled, grounded):
 
 def measure(parser, argv):
     folder = run_folder(parser.parse_args(argv))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             raise MeasureError(f"{name} not set")
     header, netlist = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"])

@@ -94,7 +94,7 @@ The commands add these failures of their own.
 | measure.power | either mode has no window, or a window's mean ivdd or iref is not positive |
 | measure.startup | the check or final window is missing or appears more than once, no case is found, a case lacks one of its five vectors, or a case's final mean ivdd is not positive |
 | measure.modechange | hg has no rising or no falling edge, less than 0.2 us of data comes before the first edge, an edge leaves less than --settle + 0.2 us before the next edge or the end, a settled current is not positive, or the settled current does not change at an edge |
-| measure.crosscouple | $SIGNOFF_HEADER, $SIGNOFF_NETLIST or $PDK_ROOT is not set, lna_core is not defined, the coupling capacitors are not four on distinct gates each crossing sides, vss is not a net of a capacitor's subckt, no cascode device is found, a cascode device has no noise entry or more than one, a simulation fails, measure.ac or measure.noise fails on a variant, or m3_share_grounded_pct is zero |
+| measure.crosscouple | $SIGNOFF_HEADER or $SIGNOFF_NETLIST is not set, lna_core is not defined, the coupling capacitors are not four on distinct gates each crossing sides, vss is not a net of a capacitor's subckt, no cascode device is found, a cascode device has no noise entry or more than one, a simulation fails, measure.ac or measure.noise fails on a variant, or m3_share_grounded_pct is zero |
 
 ## Tests
 
