@@ -1,13 +1,13 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/lna.toml
-BENCHES := ac noise sparam power startup function
+BENCHES := ac noise sparam power startup function model
 
 # the kit's pcells need a python with the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
 
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all venv check signoff crosscouple crossings layout layout-png clean
+.PHONY: all venv check signoff model crosscouple crossings twotone plots touchstone layout layout-png clean
 
 all: $(PYTHON)
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --schematic --samples 0
@@ -31,6 +31,20 @@ crosscouple: $(PYTHON) layout
 
 crossings: $(PYTHON) layout
 	$(PYTHON) bench/crossings.py
+
+model: $(PYTHON) layout
+	signoff sim $(CONFIG) model --corner tt
+
+# two-tone transients on the schematic, beside the model on the same schematic
+twotone: $(PYTHON)
+	$(PYTHON) bench/twotone.py
+
+plots: $(PYTHON) layout
+	$(PYTHON) doc/plots.py
+
+touchstone: $(PYTHON) layout
+	signoff sim $(CONFIG) sparam --corner tt --samples 0 -j 2 --out build/touchstone/sim
+	$(PYTHON) -m measure.touchstone build/touchstone/sim/spec/sparam/tt build/touchstone
 
 layout:
 	mkdir -p build/layout

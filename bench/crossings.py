@@ -1,14 +1,12 @@
 import concurrent.futures
 import csv
-import math
-import os
 import re
-import signal
-import subprocess
 import sys
 import time
 import tomllib
 from pathlib import Path
+
+from simulation import last_words, signoff_sim, summary_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "bench/crossings.toml"
@@ -25,28 +23,15 @@ def crossings():
 
 def simulate(crossing, bench):
     folder = OUT / "runs" / crossing / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "--samples", "0", "-j", "1", "--out", str(folder)]
-    try:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
-    except OSError as error:
-        return {"fault": str(error)}
-
-    # a time-out must also end the ngspice below signoff, so the whole group is killed
-    try:
-        stdout, stderr = process.communicate(timeout=MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        os.killpg(process.pid, signal.SIGKILL)
-        process.communicate()
-        return {"fault": f"no result within {MINUTES} min"}
-    done = subprocess.CompletedProcess(command, process.returncode, stdout, stderr)
-    (ROOT / folder).mkdir(parents=True, exist_ok=True)
-    (ROOT / folder / "sim.log").write_text(done.stdout + done.stderr)
-    result = read(done.stdout, crossing, bench)
+    arguments = [CONFIG, bench, "--corner", crossing, "--samples", "0", "-j", "1"]
+    stdout, stderr, returncode, fault = signoff_sim(ROOT, arguments, folder, MINUTES)
+    if fault:
+        return {"fault": fault}
+    result = read(stdout, crossing, bench)
     if result is None:
-        words = (done.stderr or done.stdout).strip().splitlines()
-        return {"fault": words[-1] if words else f"signoff sim exited with {done.returncode} and printed nothing"}
-    if done.returncode not in (0, 1) and not result.get("fault"):
-        result["fault"] = f"signoff sim exited with {done.returncode}"
+        return {"fault": last_words(stdout, stderr, returncode)}
+    if returncode not in (0, 1) and not result.get("fault"):
+        result["fault"] = f"signoff sim exited with {returncode}"
     return result
 
 
@@ -55,18 +40,9 @@ def read(text, crossing, bench):
     summaries = [line[len(label):] for line in text.splitlines() if line.startswith(label)]
     if len(summaries) != 1:
         return None
-
-    # signoff prints a fault or a note in place of the figures, so every item must parse
-    figures = {}
-    for item in summaries[0].split(", "):
-        match = re.fullmatch(r"(\w+)=(\S+)", item)
-        try:
-            value = float(match[2]) if match else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            return {"fault": summaries[0]}
-        figures[match[1]] = match[2]
+    figures = summary_figures(summaries[0])
+    if figures is None:
+        return {"fault": summaries[0]}
 
     missed, unmeasured = [], []
     for name, status, detail in re.findall(r"(?m)^row (\w+), ([^:]+): (.*)$", text):

@@ -1,10 +1,10 @@
 Design notes
 ============
 
-Failures met while the first cut was brought up, each with its cause and fix. Every figure here
-comes from the schematic, in a ``signoff sim signoff/lna.toml`` run at the corner named beside it
-(and of the bench named, where one is), made while the first cut was brought up; the last
-paragraph also cites the clean-clone sign-off run of the README.
+Failures met while the design was brought up, each with its cause and fix. Every figure here
+comes from a ``signoff sim signoff/lna.toml`` run at the corner named beside it (and of the bench
+named, where one is), on the schematic unless the extracted core is named. The bench times at the
+end come from the extracted core.
 
 Gate resistance of the RF devices
 ---------------------------------
@@ -138,6 +138,53 @@ deck row as met on the schematic, although lna_core was extracted. The inverter 
 with the kit's own layout, so every cell of the benches is extracted. The 16 dummy fingers of the
 input row stay in the extracted netlist with every terminal on vss.
 
+Model sweeps
+------------
+
+The first device decks of the model bench set ``abstol=1e-15`` to resolve the third-order
+coefficients. At the centre of its sweep the tank shunt switch sits at exactly zero
+drain-source voltage, and there the operating point failed through gmin and source stepping and
+fell into a transient operating point that never finished (model bench, tt). The decks now take
+the kit's absolute tolerance with ``reltol=1e-6``. The whole device sweep then takes 1 to 5 s a
+group, and the Taylor coefficients of M1 agree to six digits with those of a run at
+``reltol=1e-7`` (tt, high-gain mode).
+
+A ``wrdata`` after ``op`` takes the first vector of the plot as its scale, so the operating point
+of the testbench is taken as a one-point temperature sweep, whose scale is temp-sweep. ngspice
+numbers its plots across analyses, so after thirteen DC sweeps and three AC runs the noise plot
+is noise16 and ``setplot noise1`` fails. The decks write the noise from the current plot.
+
+A ``.spiceinit`` in a run folder takes precedence over the one that signoff names in
+``SPICE_USERINIT_DIR``, and loses the kit's OSDI models. The model bench writes none.
+
+Second-order products in the model
+----------------------------------
+
+The second-order products at 0.1 and 3.9 GHz are common mode, so the model solves them in the
+common-mode half circuit, in which each cascode gate follows its own source through Cc. Solved in
+the differential half circuit instead, the model reads 1.8 dB higher in high-gain mode and 0.5 dB
+lower in low-current mode (extracted core, tt). The Vds terms of M1 matter as much: left out, the
+figure rises by 7.7 dB in high-gain mode and falls by 2.7 dB in low-current mode. With M3 taken as
+linear the figure falls by 2.6 and 5.8 dB, so the output side's terms offset part of those of
+M1. The model therefore keeps every term of both devices up to the third order.
+
+Common-mode S-parameters
+------------------------
+
+The sp analysis of ngspice takes every source that has a port number, so the differential
+2-port and the single-ended 4-port cannot both load the circuit. The sparam testbench connects
+each port set through bench resistors of 1e-6 ohm when it is in use and 1e12 ohm when it is not,
+and renumbers the idle set after the active one. The 2-port figures are unchanged to within
+5.5e-8 in every S-parameter (extracted, tt). The bench now takes 34 s instead of 10 s.
+
+Two-tone testbench
+------------------
+
+signoff refuses a deck parameter that is used only in the control section, so the two-tone
+deck carries its largest time step as ``.csparam tmax={maxstep}``. ngspice stores the first
+point one step after tstart, so the record starts 10 ps early to hold two whole periods of the
+100 MHz tone spacing.
+
 Bench times on the extracted core
 ---------------------------------
 
@@ -153,7 +200,7 @@ The core has 257 devices after extraction, 168 of them RF fingers.
    * - ac
      - 6 s
    * - sparam
-     - 15 s
+     - 34 s (15 s before the 4-port run)
    * - noise
      - 4 s
    * - power
@@ -164,6 +211,8 @@ The core has 257 devices after extraction, 168 of them RF fingers.
      - 110 s
    * - crosscouple
      - 17 s
+   * - model
+     - 24 to 31 s
 
 The function bench runs 20 times in a sign-off (four corners and 16 mismatch samples at tt) and
 the power bench 20 times, so CI stays well within 30 minutes on 8 cores. All benches stay in CI.

@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before any design work by readers who had no part in it. Each finding
 below gives the failing case they showed, its severity, the fix taken into the plan and the
-test or run that covers it. A finding whose test belongs to a part that is not built yet names
-the row of ``signoff/pending`` that stands for it. The figures in the failing cases of R1 to R8
+test or run that covers it. The figures in the failing cases of R1 to R8
 are hand estimates from reading the plan, not simulated, and C1 came from a second reading of
 the plan. R9 to R14 came from a review of the first cut on transistors, with review runs on its
 schematic, and R15 to R20 from a review of the revised plan. The figures of the runs that cover
@@ -27,7 +26,8 @@ each case stand in the README, with the run that made them.
      - De-Q'd tank: 4.7 nH load coil, rppd load and cap_cmim tuning in the core, about 150 ohm a
        side. The low-current shunt is sized from the gain obtained.
      - ``ac`` at every corner, ``function`` with its own row ``swing_max`` (at most 0.3 V),
-       the model's gain rows (pending ``lna:spec:model_gain_*``).
+       the model's gain rows ``model_gain_hg`` and ``model_gain_lg`` at every corner (the model
+       includes M3's output conductance, node x and the tank).
    * - R2
      - Pulling the section B gates to vss through their bias resistors loads vcas by 0.2 to
        0.4 mA, so vcas, the A gates and the input devices collapse in low-current mode.
@@ -62,8 +62,8 @@ each case stand in the README, with the run that made them.
      - serious
      - A smaller input device with a cap_cmim Cx from gate to source, at an inversion coefficient
        of at least 2 in low-current mode.
-     - ``iip3_lg`` from the model at every corner and the two-tone record (pending ``model``,
-       ``two-tone``).
+     - ``iip3_lg`` from the model at every corner, and ``make twotone`` at tt and slow_cold,
+       recorded in the datasheet.
    * - R7
      - The function bench with the tone on throughout needs more than 50,000 steps a run, and CI
        does not close on 2 cores.
@@ -82,10 +82,13 @@ each case stand in the README, with the run that made them.
        at node x, and a model that uses the differential admittance there underestimates the
        second-order voltage that mixes back into IM3.
      - serious
-     - The model is to solve the second-order products with the common-mode half circuit,
-       including the Vds cross terms of M1, and be held to the two-tone transient at tt and
-       slow_cold.
-     - Not built yet: pending ``model`` and ``two-tone``.
+     - The model solves the second-order products with the common-mode half circuit, in which
+       each cascode gate follows its own source through Cc, with the Vds terms of M1 and M3. It
+       is held to the two-tone transient within 1 dB at tt and slow_cold, both on the schematic.
+       On the extracted core at tt, solving them with the differential half circuit instead
+       reads 1.8 dB high in high-gain mode and 0.5 dB low in low-current mode.
+     - ``model`` bench (``iip3_lg`` at every corner) and ``make twotone``, which runs the
+       transient and the model side by side and fails beyond 1 dB.
    * - R9
      - At the first cut's sizes the coupling lost 0.68 to 0.95 dB of gain against the same
        capacitors grounded at RF, because the cascode, twice as wide as M1, added more
@@ -123,15 +126,16 @@ each case stand in the README, with the run that made them.
        coupling, the gate coils and the tank would pass every row.
      - minor
      - None in the circuit.
-     - Not built yet: pending ``common-mode``, a 4-port run with its own rows, which belongs to
-       the model's part of the work.
+     - ``sparam`` adds a 4-port run with 50 ohm single-ended ports, converted to mixed mode:
+       own rows ``k_cm_hg``, ``k_cm_lg`` (above 1) and ``delta_cm_hg``, ``delta_cm_lg``
+       (below 1) at every corner on the extracted core.
    * - R14
      - The transient settings damp a 2 GHz tone by about 0.3 dB, so a two-tone run with the same
        settings would misread the third-order products.
      - moderate
-     - The two-tone bench is to bound its time step at 1 ps or less and show its figure stable
-       when the step is halved.
-     - Not built yet: pending ``two-tone``.
+     - The two-tone bench bounds its time step at 1 ps and runs again at 0.5 ps.
+     - ``make twotone``: IIP3 moves by at most 0.02 dB on halving the step, and the transient's
+       gain at each tone agrees with the ac bench within 0.002 dB.
    * - R15
      - A larger replica at the density of M1 needs a proportionally larger reference current,
        more than it gives back in low-current power.

@@ -1,0 +1,139 @@
+import copy
+import math
+import os
+from dataclasses import fields
+from pathlib import Path
+
+import numpy as np
+
+from measure.common import MeasureError, main, run_folder
+from measure.crosscouple import deck, figures, simulate as simulate_bench
+from model import lna, sweeps
+from model.netlist import check_sides, flatten, role, signal_elements
+
+FREQUENCY = 2e9
+TONES = (1.95e9, 2.05e9)
+CURVE = np.linspace(1.5e9, 2.5e9, 51)
+
+
+def corner_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasureError("SIGNOFF_TEMP not set")
+    return float(text)
+
+
+def characterise(folder, header, netlist, temperature):
+    """The half circuit's parameters in both modes, from sweeps of its own devices and passives."""
+    elements = flatten(Path(netlist).read_text())
+    check_sides(elements)
+    view = [element for element, _ in signal_elements(elements)]
+
+    # operating point of the whole lna, then each group of fingers alone about it
+    devices = sweeps.group_devices(view)
+    nets = sorted({net for device in devices for net in device.terminals.values()} - {"vss"})
+    sweeps.simulate(folder, "op", sweeps.operating_point_deck(header, netlist, nets, temperature))
+
+    # kit resistors and capacitors alone
+    passives = {}
+    for element in view:
+        if element.kind in ("rppd", "cap_cmim"):
+            key = sweeps.passive_key(element)
+            passives.setdefault(key, sweeps.Passive(element.model, dict(element.parameters)))
+    listed = list(passives.values())
+    sweeps.simulate(folder, "passives", sweeps.passives_deck(header, listed, temperature))
+    sweeps.read_passives(folder, listed)
+
+    resistors, capacitors = [], []
+    for element in view:
+        ends = [role(net) for net in element.nets[:2]]
+        if element.kind == "c":
+            capacitors.append(lna.Capacitor(*ends, element.parameters["c"]))
+        elif element.kind == "r":
+            resistors.append(lna.Resistor(*ends, element.parameters["r"]))
+        elif element.kind == "rppd":
+            passive = passives[sweeps.passive_key(element)]
+            resistors.append(lna.Resistor(*ends, passive.resistance, passive.shunt))
+        elif element.kind == "cap_cmim":
+            capacitors.append(lna.Capacitor(*ends, passives[sweeps.passive_key(element)].capacitance))
+    coils = lna.read_coils(sweeps.ROOT / "circuit" / "lna.spice")
+
+    modes = {}
+    for mode in sweeps.MODES:
+        bias = sweeps.read_operating_point(folder, mode, nets)
+        bias["vss"] = 0.0
+        transistors = []
+        for index, device in enumerate(devices):
+            device.bias = {terminal: bias[net] for terminal, net in device.terminals.items()}
+            place = Path(folder) / f"device_{mode}_{index}"
+            sweeps.simulate(place, "device", sweeps.device_deck(header, device, temperature))
+            sweeps.read_device(place, device)
+            parameters = {item.name: copy.copy(getattr(device, item.name)) for item in fields(lna.SmallSignal)}
+            transistors.append(lna.Transistor(f"m{index}", *(role(device.terminals[name]) for name in "dgs"),
+                                              **parameters))
+        modes[mode] = lna.Parameters(mode, temperature, coils, resistors, capacitors, transistors)
+        write_devices(Path(folder) / f"devices_{mode}.csv", devices)
+    return modes
+
+
+def write_devices(path, devices):
+    names = ["current", "gm", "gds", "gmb", "tau", "cgs", "cgd", "cgb", "cdb", "csb", "rg", "noise"]
+    lines = ["drain,gate,source,fingers,vgs,vds," + ",".join(names) + ",g2,g3,g11,g02"]
+    for device in devices:
+        bias = device.bias
+        values = [getattr(device, name) for name in names]
+        values += [device.taylor.get(key, 0.0) for key in ((2, 0), (3, 0), (1, 1), (0, 2))]
+        lines.append(",".join([device.terminals["d"], device.terminals["g"], device.terminals["s"],
+                               str(len(device.lines)), f"{bias['g'] - bias['s']:.6g}", f"{bias['d'] - bias['s']:.6g}",
+                               *(f"{value:.6g}" for value in values)]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_curves(path, parameters):
+    lines = ["frequency,gain_db,nf_db"]
+    for frequency in CURVE:
+        lines.append(f"{frequency:.6g},{lna.gain_db(parameters, frequency):.6g},"
+                     f"{lna.noise_figure_db(parameters, frequency):.6g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def transistor_gain(folder, header, netlist):
+    place = Path(folder) / "transistors"
+    simulate_bench(place, "ac", deck("ac", header, netlist))
+    return figures("ac", place)
+
+
+def measure(parser, argv):
+    folder = run_folder(parser.parse_args(argv))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise MeasureError(f"{name} not set")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    temperature = corner_temperature()
+
+    modes = characterise(folder / "model", header, netlist, temperature)
+    measured = transistor_gain(folder, header, netlist)
+
+    results = []
+    for mode, parameters in modes.items():
+        model_gain = lna.gain_db(parameters, FREQUENCY)
+        results += [(f"gain_error_{mode}_db", abs(model_gain - measured[f"gain_{mode}_db"])),
+                    (f"model_gain_{mode}_db", model_gain),
+                    (f"gain_{mode}_db", measured[f"gain_{mode}_db"])]
+        write_curves(folder / "model" / f"curves_{mode}.csv", parameters)
+    results += [
+        ("iip3_lg_dbm", lna.iip3_dbm(modes["lg"], *TONES)),
+        ("iip3_hg_dbm", lna.iip3_dbm(modes["hg"], *TONES)),
+        ("model_nf_hg_db", lna.noise_figure_db(modes["hg"], FREQUENCY)),
+        ("model_nf_lg_db", lna.noise_figure_db(modes["lg"], FREQUENCY)),
+        ("model_rin_hg_ohm", lna.input_impedance(modes["hg"], FREQUENCY).real),
+        ("model_rin_lg_ohm", lna.input_impedance(modes["lg"], FREQUENCY).real),
+    ]
+    for name, value in results:
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+    return results
+
+
+if __name__ == "__main__":
+    main("model.bench", measure)

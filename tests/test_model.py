@@ -1,0 +1,256 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.common import MeasureError
+from model import lna, sweeps
+from model.netlist import check_sides, flatten, number
+
+ROOT = Path(__file__).resolve().parents[1]
+P = lambda node: (node, "p")
+N = lambda node: (node, "n")
+
+
+def parameters(resistors=(), capacitors=(), transistors=(), coils=(), load=0.0):
+    return lna.Parameters("hg", 27.0, list(coils), list(resistors), list(capacitors), list(transistors), load=load)
+
+
+def short(a, b):
+    return lna.Resistor(a, b, 1e-6, noisy=False)
+
+
+# textbook limits
+
+def test_input_resistance_is_gm_ls_over_cgs():
+    gm, ls, cgs = 20e-3, 1e-9, 400e-15
+    circuit = parameters(
+        coils=[lna.Coil(P("pin"), P("g"), 8e-9, 0.0, 0.0), lna.Coil(P("s"), None, ls, 0.0, 0.0)],
+        resistors=[lna.Resistor(P("x"), None, 100.0), short(P("x"), P("out"))],
+        transistors=[lna.Transistor("m1", P("x"), P("g"), P("s"), gm=gm, gds=0.0, cgs=cgs)])
+    impedance = lna.input_impedance(circuit, 2e9)
+
+    # the pins see both halves in series
+    assert impedance.real == pytest.approx(2 * gm * ls / cgs, rel=1e-6)
+    omega = 2 * math.pi * 2e9
+    assert impedance.imag == pytest.approx(2 * (omega * 9e-9 - 1 / (omega * cgs)), rel=1e-6)
+
+
+def test_tank_resonates_at_one_over_root_lc():
+    inductance, capacitance, parallel, gm = 5e-9, 1.2e-12, 1e3, 10e-3
+    circuit = parameters(
+        coils=[lna.Coil(None, P("out"), inductance, 0.0, 0.0)],
+        resistors=[short(P("pin"), P("g")), lna.Resistor(P("out"), None, parallel)],
+        transistors=[lna.Transistor("m1", P("out"), P("g"), None, gm=gm, gds=0.0)],
+        load=capacitance)
+    centre = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+
+    # at resonance the tank is its parallel resistor, and the drain current inverts
+    assert lna.gain(circuit, centre) == pytest.approx(-gm * parallel, rel=1e-6)
+    frequencies = np.linspace(0.8 * centre, 1.2 * centre, 4001)
+    peak = frequencies[np.argmax([abs(lna.gain(circuit, frequency)) for frequency in frequencies])]
+    assert peak == pytest.approx(centre, rel=1e-4)
+
+
+def cubic(g1, g3, g2=0.0, rload=200.0):
+    # the pin drives the gate directly, so the gate sees half the emf on each side
+    return parameters(
+        resistors=[short(P("pin"), P("g")), lna.Resistor(P("out"), None, rload)],
+        transistors=[lna.Transistor("m1", P("out"), P("g"), None, gm=g1, gds=0.0,
+                                    taylor={(1, 0): g1, (2, 0): g2, (3, 0): g3})])
+
+
+def intercept_dbm(g1, g3):
+    amplitude = 2 * math.sqrt(4 / 3 * abs(g1 / g3))
+    return 10 * math.log10(amplitude ** 2 / (8 * lna.SOURCE_OHMS) / 1e-3)
+
+
+def test_cubic_device_gives_iip3_from_g1_and_g3_alone():
+    g1, g3 = 40e-3, -0.5
+    assert lna.iip3_dbm(cubic(g1, g3)) == pytest.approx(intercept_dbm(g1, g3), abs=0.01)
+
+    # twice the cubic term is 3 dB lower, and its sign does not matter to the magnitude
+    assert lna.iip3_dbm(cubic(g1, 2 * g3)) == pytest.approx(intercept_dbm(g1, g3) - 10 * math.log10(2), abs=0.01)
+    assert lna.iip3_dbm(cubic(g1, -g3)) == pytest.approx(intercept_dbm(g1, g3), abs=0.01)
+
+
+def test_even_term_alone_makes_no_third_order_product():
+    with pytest.raises(MeasureError):
+        lna.iip3_dbm(cubic(40e-3, 0.0, g2=0.3))
+
+
+def test_second_order_products_see_the_common_mode_load():
+    # a quadratic stage into node x, then a quadratic stage into the output. the resistor across
+    # the two x nodes carries only differential current, so the second-order (common-mode) voltage
+    # at x sees rx alone while the first-order voltage sees rx in parallel with half of rc
+    g1, g2, h1, h2, rx, rc, rout = 30e-3, 0.2, 10e-3, 0.05, 400.0, 200.0, 300.0
+    circuit = parameters(
+        resistors=[short(P("pin"), P("g")), lna.Resistor(P("x"), None, rx), lna.Resistor(P("x"), N("x"), rc),
+                   lna.Resistor(P("out"), None, rout)],
+        transistors=[
+            lna.Transistor("m1", P("x"), P("g"), None, gm=g1, gds=0.0, taylor={(1, 0): g1, (2, 0): g2}),
+            lna.Transistor("m3", P("out"), P("x"), None, gm=h1, gds=0.0, taylor={(1, 0): h1, (2, 0): h2})])
+    gate = 0.5
+    amplitude_squared = 4 / 3 * h1 / (2 * h2 * g2 * rx * gate ** 2)
+    expected = 10 * math.log10(amplitude_squared / (8 * lna.SOURCE_OHMS) / 1e-3)
+    assert lna.iip3_dbm(circuit) == pytest.approx(expected, abs=0.01)
+
+    # with the differential load at x the figure would be this much higher
+    differential = 1 / (1 / rx + 2 / rc)
+    assert 10 * math.log10(rx / differential) > 4
+
+
+def test_noise_figure_of_a_resistive_divider():
+    # the pin is loaded by its own matched resistor at 290 K, and the output is the pin itself,
+    # so the figure is that of a matched attenuator at the source temperature: 3 dB
+    circuit = parameters(resistors=[lna.Resistor(P("pin"), None, 50.0), short(P("pin"), P("out"))])
+    circuit.temperature = lna.T0 - 273.15
+    assert lna.noise_figure_db(circuit, 2e9) == pytest.approx(10 * math.log10(2), abs=1e-4)
+
+
+# parameters from the sweeps
+
+def write_device(folder, write_wrdata, series, admittance, noise=1e-22, gmb=2e-3):
+    bias = {"g": 0.6, "d": 0.35, "s": 0.0, "b": 0.0}
+    gates = np.linspace(bias["g"] - sweeps.SPAN, bias["g"] + sweeps.SPAN, sweeps.GATE_POINTS)
+    for index, drain in enumerate(np.linspace(bias["d"] - sweeps.SPAN, bias["d"] + sweeps.SPAN, sweeps.DRAIN_POINTS)):
+        x, y = gates - bias["g"], drain - bias["d"]
+        current = sum(value * x ** m * y ** n for (m, n), value in series.items())
+        write_wrdata(folder / f"dc_{index}.data", "v-sweep", gates,
+                     {"v(g)": gates, "v(d)": np.full_like(gates, drain), "i(vd)": -current})
+    body = np.linspace(-sweeps.SPAN, sweeps.SPAN, sweeps.BODY_POINTS)
+    write_wrdata(folder / "body.data", "v-sweep", body, {"i(vd)": -(series[(0, 0)] + gmb * body)})
+    for column, terminal in enumerate("gds"):
+        write_wrdata(folder / f"ac_{terminal}.data", "frequency", [2e9],
+                     {name: [-admittance[row, column]] for row, name in enumerate(("i(vg)", "i(vd)", "i(vs)"))})
+    write_wrdata(folder / "noise.data", "frequency", [2e9], {"onoise_spectrum": [math.sqrt(noise)]})
+    device = sweeps.Device(("nmos",), "sg13_lv_nmos", {"d": "xp", "g": "g1p", "s": "sp", "b": "vss"})
+    device.bias = bias
+    return device
+
+
+def textbook_admittance(omega, gm, gds, gmb, cgs, cgd, cgb, cdb, csb, rg):
+    inner = np.array([
+        [1j * omega * (cgs + cgd + cgb), -1j * omega * cgd, -1j * omega * cgs],
+        [gm - 1j * omega * cgd, gds + 1j * omega * (cgd + cdb), -gm - gds - gmb],
+        [-gm - 1j * omega * cgs, -gds, gm + gds + gmb + 1j * omega * (cgs + csb)]])
+    impedance = np.linalg.inv(inner)
+    impedance[0, 0] += rg
+    return np.linalg.inv(impedance)
+
+
+SERIES = {(0, 0): 3.4e-3, (1, 0): 33e-3, (0, 1): 2.4e-3, (2, 0): 0.10, (1, 1): -0.02, (0, 2): 0.004,
+          (3, 0): 0.05, (2, 1): 0.1, (1, 2): -0.03, (0, 3): 0.002}
+LINEAR = dict(gm=33e-3, gds=2.4e-3, gmb=4e-3, cgs=125e-15, cgd=53e-15, cgb=6e-15, cdb=29e-15, csb=15e-15, rg=2.0)
+
+
+def test_device_parameters_come_back_from_their_sweeps(tmp_path, write_wrdata):
+    omega = 2 * math.pi * 2e9
+    device = write_device(tmp_path, write_wrdata, SERIES, textbook_admittance(omega, **LINEAR), gmb=4e-3)
+    sweeps.read_device(tmp_path, device)
+    for key, value in SERIES.items():
+        assert device.taylor[key] == pytest.approx(value, rel=1e-4, abs=1e-7), key
+    for name, value in LINEAR.items():
+        assert getattr(device, name) == pytest.approx(value, rel=1e-6), name
+    assert device.noise == pytest.approx(1e-22, rel=1e-6)
+    assert device.tau == pytest.approx(0.0, abs=1e-15)
+
+
+def test_swapped_gate_and_drain_capacitances_are_told_apart(tmp_path, write_wrdata):
+    omega = 2 * math.pi * 2e9
+    swapped = dict(LINEAR, cgs=LINEAR["cgd"], cgd=LINEAR["cgs"])
+    device = write_device(tmp_path, write_wrdata, SERIES, textbook_admittance(omega, **swapped))
+    sweeps.read_device(tmp_path, device)
+    assert device.cgs == pytest.approx(LINEAR["cgd"], rel=1e-6)
+    assert device.cgd == pytest.approx(LINEAR["cgs"], rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
+def test_a_missing_or_garbled_sweep_fails(tmp_path, write_wrdata, garble, damage):
+    omega = 2 * math.pi * 2e9
+    device = write_device(tmp_path, write_wrdata, SERIES, textbook_admittance(omega, **LINEAR))
+    path = tmp_path / "dc_4.data"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        garble(path, 3, lambda line: line.replace("e", "x", 1))
+    else:
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:-2]) + "\n")
+    with pytest.raises(MeasureError):
+        sweeps.read_device(tmp_path, device)
+
+
+def test_a_garbled_operating_point_fails(tmp_path, write_wrdata, garble):
+    write_wrdata(tmp_path / "op_hg.data", "temp-sweep", [27.0], {"v(xdut.xcore.xp)": [0.39]})
+    assert sweeps.read_operating_point(tmp_path, "hg", ["xp"]) == {"xp": pytest.approx(0.39)}
+    garble(tmp_path / "op_hg.data", 1, lambda line: line + " 1.0")
+    with pytest.raises(MeasureError):
+        sweeps.read_operating_point(tmp_path, "hg", ["xp"])
+    with pytest.raises(MeasureError):
+        sweeps.read_operating_point(tmp_path, "lg", ["xp"])
+
+
+# netlist reading
+
+def test_schematic_and_extracted_nets_give_the_same_nodes():
+    from model.netlist import role
+    assert role("xcascode.gap") == role("xcascode_gap") == ("ga", "p")
+    assert role("xmode_shn") == ("sh", "n")
+    assert role("g1p") == ("g", "p") and role("gp") == ("gp", "p")
+    assert role("sp") == ("s", "p") and role("vss") is None and role("vcas") is None
+
+
+def test_numbers_with_suffixes():
+    assert number("18u") == pytest.approx(18e-6)
+    assert number("6.95364e-15") == pytest.approx(6.95364e-15)
+    assert number("1.25n") == pytest.approx(1.25e-9)
+    assert number("2meg") == pytest.approx(2e6)
+    with pytest.raises(MeasureError):
+        number("abc")
+
+
+def test_the_schematic_flattens_with_both_sides():
+    text = "\n".join((ROOT / "circuit" / name).read_text() for name in
+                     ("bias_mirror.spice", "input_pair.spice", "cascode_pair.spice", "output_tank.spice",
+                      "mode_switch.spice", "lna_core.spice"))
+    text = "\n".join(line for line in text.splitlines() if not line.startswith(".include"))
+    elements = flatten(text)
+    check_sides(elements)
+    devices = sweeps.group_devices([element for element in elements])
+    gates = sorted(device.terminals["g"] for device in devices if device.terminals["s"] in ("sp", "xp"))
+    assert gates == ["g1p", "xcascode.gap", "xcascode.gbp"]
+
+
+def test_a_side_without_its_cascode_fails():
+    text = (".subckt lna_core gp gn sp sn outp outn hg iref vdd vss\n"
+            "xm1p xp g1p sp vss sg13_lv_nmos w=2u l=0.13u\nxm1n xn g1n sn vss sg13_lv_nmos w=2u l=0.13u\n"
+            "xm3p outp gap xp vss sg13_lv_nmos w=2u l=0.13u\n.ends\n")
+    with pytest.raises(MeasureError):
+        check_sides(flatten(text))
+
+
+def test_coils_are_read_from_the_lna(tmp_path):
+    coils = lna.read_coils(ROOT / "circuit" / "lna.spice")
+    assert sorted(round(coil.inductance * 1e12) for coil in coils) == [1250, 5800, 9000]
+    gate = next(coil for coil in coils if coil.a == ("pin", "p"))
+    assert gate.resistance == pytest.approx(2 * math.pi * 2e9 * 9e-9 / 15)
+    assert "2e9*l/q" in (ROOT / "circuit" / "coil.spice").read_text().replace(" ", "")
+
+    broken = tmp_path / "lna.spice"
+    broken.write_text((ROOT / "circuit" / "lna.spice").read_text().replace("q=15", "qq=15", 1))
+    with pytest.raises(MeasureError):
+        lna.read_coils(broken)
+
+
+def test_the_bench_fails_without_the_netlist(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    done = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1 and done.stdout == ""
+    assert "SIGNOFF_HEADER" in done.stderr

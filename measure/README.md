@@ -11,12 +11,14 @@ The run folder is the optional first argument and defaults to $SIGNOFF_DIR. The 
 | Command | File | Vectors | Figures |
 |---|---|---|---|
 | measure.ac | ac_hg.data, ac_lg.data | frequency; vin, vout complex | gain_M_db, tilt_M_db, peak_M_ghz for M in hg, lg |
-| measure.sparam | sparam_hg.data, sparam_lg.data | frequency; s_1_1, s_2_1, s_1_2, s_2_2 complex | s11_M_db, k_min_M, delta_max_M for M in hg, lg |
+| measure.sparam | sparam_hg.data, sparam_lg.data, sparam4_hg.data, sparam4_lg.data | frequency; s_1_1, s_2_1, s_1_2, s_2_2 complex in sparam_M, s_i_j for i, j from 1 to 4 complex in sparam4_M | s11_M_db, k_min_M, delta_max_M, k_cm_min_M, delta_cm_max_M, k_dd_min_M for M in hg, lg |
 | measure.noise | noise.data | frequency; inoise_spectrum (V/sqrt(Hz)) | nf_hg_db, or the name given by --name |
 | measure.function | function.data | time; vin, vout, outp, outn, hg, gate | gain_w1_db, gain_w2_db, ..., margin_db, swing_max_v |
 | measure.power | power.data | time; vdd, ivdd, iref, hg, gate, vdsp, vdsn, vpin | power_hg_mw, power_lg_mw, current_ratio, vds_m1_min_v, core_per_iref_hg, core_per_iref_lg, iref_headroom_v |
 | measure.startup | startup.data | time; gate, and vdd_C, gp_C, gn_C, iref_C, ivdd_C for each case C | overshoot_mv, settle_error_pct |
 | measure.modechange | mode.data | time; hg, ivdd | mode_overshoot_pct, mode_settle_error_pct, overshoot_rise_pct, settle_rise_pct, overshoot_fall_pct, settle_fall_pct |
+| measure.twotone | twotone.data | time; emf, vin, vout | fund_low_v, fund_high_v, im3_low_v, im3_high_v, p_tone_low_dbm, p_tone_high_dbm, iip3_low_dbm, iip3_high_dbm, iip3_dbm, gain_low_db, gain_high_db |
+| measure.touchstone | sparam_hg.data, sparam_lg.data | frequency; s_1_1, s_2_1, s_1_2, s_2_2 complex | none, writes lna_hg.s2p and lna_lg.s2p |
 
 | Command | Option | Default | Meaning |
 |---|---|---|---|
@@ -26,12 +28,25 @@ The run folder is the optional first argument and defaults to $SIGNOFF_DIR. The 
 | measure.function | --frequency | 2e9 | tone frequency in Hz |
 | measure.function | --limit MODE=DB | none | gain limit of a mode, given once for each mode (hg=14, lg=8) |
 | measure.modechange | --settle | 1e-6 | time after each edge from which the settling error is taken, in s |
+| measure.twotone | --tones | none, required | the two tone frequencies in Hz, in either order (1.95e9,2.05e9) |
+| measure.twotone | --source-ohms | none, required | resistance of the input source (100 in the testbench) |
 
 ## Figures
 
 The gain in ac_M.data is 20 log10 |vout / vin| at each sweep point, and a gain between points is interpolated linearly in dB. gain_M_db is the gain at 2.0 GHz. tilt_M_db is the larger of |gain(1.9 GHz) - gain(2.0 GHz)| and |gain(2.1 GHz) - gain(2.0 GHz)|. peak_M_ghz is the frequency of the highest sweep point and is given for information.
 
 s11_M_db is the largest 20 log10 |S11| from 1.9 to 2.1 GHz, edges included. k_min_M is the least Rollett K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|) and delta_max_M the largest |Delta| = |S11 S22 - S12 S21|, both from 0.1 to 10 GHz. Only sweep points are used, so each band must contain at least one point, and the sweep must reach both edges of it.
+
+sparam4_M.data comes from the same testbench with the baluns cut off and a 50 ohm port on each pin. The outputs reach their ports through the same DC blocks as in the 2-port run.
+
+| Port | Pin |
+|---|---|
+| 1 | inp |
+| 2 | inn |
+| 3 | outp |
+| 4 | outn |
+
+The single-ended matrix S is converted to mixed mode as Smm = M S M^-1 (Bockelman and Eisenstadt), where the rows of M are (1, -1, 0, 0), (0, 0, 1, -1), (1, 1, 0, 0) and (0, 0, 1, 1), each divided by √2. Smm then holds Sdd, Sdc, Scd and Scc as 2 by 2 blocks, input before output, with references of 100 ohm differential and 25 ohm common mode. k_cm_min_M is the least K and delta_cm_max_M the largest |Delta| of Scc from 0.1 to 10 GHz, by the formulas above. k_dd_min_M is the least K of Sdd over the same span and is given for information, as a check on the 2-port run. It can differ from k_min_M only through mode conversion, because the baluns short the common mode while the single-ended ports terminate it in 25 ohm. A mixed-mode transmission (Scc12, Scc21, Sdd12 or Sdd21) is taken as zero when it is below 1e-6 of the sum of the magnitudes of the single-ended entries that form it, because only the rounding of the file is then left of it.
 
 The noise figure is 10 log10(v^2 / (4 k T0 R)) with T0 = 290 K, where v is inoise_spectrum interpolated linearly at --at and R is --source-ohms. The input source's own resistor must therefore be at 290 K and be the only source resistance.
 
@@ -42,6 +57,10 @@ In power.data, the means of vdd (ivdd + iref), ivdd + iref, ivdd and iref are ta
 In startup.data, the cases are found from the suffixes of the vectors named vdd_, gp_, gn_, iref_ and ivdd_ (early and late, for example). overshoot_mv is the largest value of max(gp_C, gn_C, iref_C) over the whole run, less the settled supply (the mean of vdd_C in the final window), over every case. It reads 0 when that is never positive, so a bias that exists while the supply is still low counts only where it rises above the settled rail. settle_error_pct is the largest over the cases of |mean ivdd_C in the check window - mean ivdd_C in the final window| / mean ivdd_C in the final window.
 
 In mode.data, an edge is a crossing of hg through half of its largest value, and it rises or falls with hg. Each edge is judged up to the next edge, or up to the end of the file for the last one. The settled current after an edge is the time-weighted mean of ivdd over the last 0.2 us of that span, and the settled current before the first edge is the mean over the 0.2 us before it. The current steps up or down as these two settled currents do, whatever the direction of hg. The overshoot is the largest excursion of ivdd beyond the new settled current in the direction of the step, from the edge to the start of the settled span, in percent of the new settled current. It reads 0 when ivdd never passes the new current, so the old current that lingers after the edge is not counted. The settling error is the largest |ivdd - settled| / settled from --settle after the edge to the start of the settled span, in percent. mode_overshoot_pct and mode_settle_error_pct are the worst over every edge. overshoot_rise_pct and settle_rise_pct are the worst over the rising edges of hg, overshoot_fall_pct and settle_fall_pct over the falling ones, and all four are given for information. Ends of a span that fall between samples are interpolated linearly.
+
+In twotone.data, emf is the differential EMF of the source, vin the differential voltage at the input pins and vout the differential output. The lower tone is F1 and the upper one F2, in whichever order --tones gives them. The record is the last whole number of periods of the tone spacing F2 - F1, counted back from the last sample. It is resampled by linear interpolation onto a uniform grid that leaves out its endpoint, with at least as many points as the record holds samples and at least 64 a period of 2F2 - F1. Each amplitude is one DFT term taken exactly at its frequency, 2/N |sum x exp(-j 2 pi f t)| over the N grid points. The tones and every odd-order product lie a whole number of spacing periods apart, so they do not leak into one another. DC and the even-order products fall between them unless the record also holds whole periods of each tone, as the 20 ns record of the two-tone testbench does.
+
+fund_low_v and fund_high_v are the output amplitudes at F1 and F2, and im3_low_v and im3_high_v those at 2F1 - F2 and 2F2 - F1. p_tone_low_dbm and p_tone_high_dbm are the available powers of the tones at the source, A^2 / (8 R), where A is the EMF amplitude of the tone and R is --source-ohms. Each product is set against its nearer tone, so iip3_low_dbm = p_tone_low_dbm + (20 log10 fund_low_v - 20 log10 im3_low_v) / 2, and iip3_high_dbm is found in the same way from F2 and 2F2 - F1. iip3_dbm is the lower of the two. gain_low_db and gain_high_db are 20 log10 of the output over the vin amplitude at each tone and can be compared with the AC gain at the same frequency.
 
 ## Cross-coupling comparison
 
@@ -54,6 +73,14 @@ measure.crosscouple is the command of the crosscouple bench. It starts in the pr
 | gain_M_db, nf_M_db, m3_share_M_pct | gain, noise figure and cascode noise share of variant M (coupled, grounded) |
 
 Devices are found by their nets, because an extracted netlist has instance names of its own. The netlist must define .subckt lna_core, and every subckt it calls is searched. A net is a cascode gate when its name matches `(^|_)g[ab][pn]$`, node x when it matches `(^|_)x[pn]$` and an output when it matches `(^|_)out[pn]$`, so both the schematic's local nets (gap inside cascode_pair) and the extracted netlist's flat names (xcascode_gap) are found. A coupling capacitor is a cap_cmim instance (x or c) with one terminal on a gate net and the other on node x, in either order. Exactly four must be found, one on each of gap, gan, gbp and gbn, and each must join a gate of one side to node x of the other. A cascode device is a MOS instance (x or m, model ending in nmos or pmos) with its source on node x and its drain on an output. Magic writes drain and source of a finger in either order, so the reverse order is taken as well. Its noise entry is the device total in ngspice's listing whose name ends in the testbenches' core instance xdut.xcore and the device's instance path below lna_core, with at most one element name after it (n.xdut.xcore.xcascode.xm3ap1.nsg13_lv_nmos for xcascode.xm3ap1). Devices of other bench cells, such as the extracted hg driver, whose names also count from x0, are never taken. Every cascode device must have exactly one entry.
+
+## Touchstone files
+
+    python3 -m measure.touchstone FOLDER OUTDIR
+
+measure.touchstone writes the differential S-parameters of the sparam testbench as Touchstone 1.0 files for the next stage. FOLDER is a sparam run folder and must be given, because the command is not a post command. OUTDIR/lna_hg.s2p and OUTDIR/lna_lg.s2p are written from sparam_hg.data and sparam_lg.data, and OUTDIR is created when it is missing. Both modes are read before either file is written, so a failure leaves no file behind. Nothing is printed on stdout.
+
+Each file begins with one comment line that names the mode and the run folder, followed by the option line `# Hz S RI R 100`. Each data line holds the frequency in Hz, then S11, S21, S12 and S22 as real and imaginary parts, which is Touchstone's order for two ports. Every value is written as %.10e, so the values that ngspice writes under numdgt=10 are copied exactly. `make touchstone` runs the sparam testbench at tt on the extracted core into build/touchstone/sim and writes both files to build/touchstone/.
 
 ## Windows
 
@@ -88,18 +115,20 @@ The commands add these failures of their own.
 | Command | Fails when |
 |---|---|
 | measure.ac | either mode's file is missing, 1.9, 2.0 or 2.1 GHz lies outside the data, the frequency repeats, or vin or vout is zero at a point |
-| measure.sparam | either mode's file is missing, or \|S12 S21\| is zero in the stability span |
+| measure.sparam | either mode's 2-port or 4-port file is missing, a 4-port file lacks one of its 16 vectors, \|S12 S21\| is zero in the stability span, or \|Scc12 Scc21\| or \|Sdd12 Sdd21\| is zero there (as defined under Figures) |
 | measure.noise | --at lies outside the data, or --source-ohms is not positive |
 | measure.function | there is no window, a mode named in --limit has no window, a window's mode has no limit, or a window holds fewer than 10 periods |
 | measure.power | either mode has no window, or a window's mean ivdd or iref is not positive |
 | measure.startup | the check or final window is missing or appears more than once, no case is found, a case lacks one of its five vectors, or a case's final mean ivdd is not positive |
 | measure.modechange | hg has no rising or no falling edge, less than 0.2 us of data comes before the first edge, an edge leaves less than --settle + 0.2 us before the next edge or the end, a settled current is not positive, or the settled current does not change at an edge |
+| measure.twotone | --tones does not hold two distinct positive frequencies, 2F1 - F2 is not above 0 Hz, --source-ohms is not positive, the data are shorter than one period of the tone spacing, or emf, vin or vout is zero at a frequency where it is measured |
+| measure.touchstone | FOLDER or OUTDIR is not given, either mode's file is missing, or the frequency repeats |
 | measure.crosscouple | $SIGNOFF_HEADER or $SIGNOFF_NETLIST is not set, lna_core is not defined, the coupling capacitors are not four on distinct gates each crossing sides, vss is not a net of a capacitor's subckt, no cascode device is found, a cascode device has no noise entry or more than one, a simulation fails, measure.ac or measure.noise fails on a variant, or m3_share_grounded_pct is zero |
 
 ## Tests
 
-The tests are under tests/ (test_measure_*.py, with decks in tests/cases/measure_*.sp) and run in about 20 seconds.
+The tests are under tests/ (test_measure_*.py, with decks in tests/cases/measure_*.sp) and run in about 25 seconds.
 
     build/venv/bin/python -m pytest tests/test_measure_*.py
 
-ngspice must be on the path. Two tests run it on resistive pads between 100 ohm differential ports, whose S-parameters and noise figure are known by hand, one on a series RLC and an RC loaded divider, whose gains are known by hand as well, and one checks the wrdata layout above. The others write their own data in the wrdata layout to a temporary folder. The net finder of measure.crosscouple is tested on a small schematic-style and a flat extracted-style netlist in tests/cases/.
+ngspice must be on the path. Two tests run it on resistive pads between 100 ohm differential ports, whose S-parameters and noise figure are known by hand, and two on a differential L pad between four 50 ohm single-ended ports, numbered in two orders, whose mixed-mode S-parameters are known by hand. One runs it on a series RLC and an RC loaded divider, whose gains are known by hand as well, and one checks the wrdata layout above. The others write their own data in the wrdata layout to a temporary folder. The net finder of measure.crosscouple is tested on a small schematic-style and a flat extracted-style netlist in tests/cases/.
