@@ -57,8 +57,10 @@ def spread(points):
 
 
 def source(row, points):
+    if row["figure"].startswith("model.gain_error"):
+        return "model against the extracted layout"
     if row["figure"].startswith("model."):
-        return "model (gain error: model against the extracted layout)"
+        return "model, from the extracted layout's devices"
     samples = sum(1 for where, _ in points if "sample" in where)
     if samples:
         return f"extracted layout, {samples} mismatch samples at tt"

@@ -131,3 +131,40 @@ low-current input resonance low and the tank peak high, which is the pairing tha
 rows are most sensitive to. The miss is listed here and is not kept as a sign-off row, because
 mending it means tuning against a corner that the specification does not sign off. At the
 sign-off corners the same figure reaches 0.94 dB (slow_hot).
+
+Common-mode stability at the crossings
+--------------------------------------
+
+The sparam testbench gained its 4-port run after the crossing runs above, so it was run once more
+at each crossing on the extracted core, with ``signoff sim bench/crossings.toml sparam --corner
+CROSSING --samples 0``. The 2-port figures repeat those above, and the common-mode figures hold
+their rows at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_hot_low
+     - ss_rc_bcs
+     - ff_rc_wcs
+     - Limit
+   * - k_cm_min_hg
+     - 16.7
+     - 20.7
+     - 15.8
+     - above 1
+   * - delta_cm_max_hg
+     - 0.832
+     - 0.810
+     - 0.850
+     - below 1
+   * - k_cm_min_lg
+     - 29.7
+     - 28.9
+     - 27.2
+     - above 1
+   * - delta_cm_max_lg
+     - 0.821
+     - 0.800
+     - 0.838
+     - below 1

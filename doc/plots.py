@@ -20,7 +20,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import ac, noise, sparam, twotone
-from measure.common import BOLTZMANN, T0, MeasureError, band, command_parser, read_table
+from measure.common import BOLTZMANN, T0, MeasureError, band, command_parser, guarded, read_table
 
 CONFIG = "signoff/lna.toml"
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
@@ -476,13 +476,10 @@ def twotone_record(folder, comparison):
 
 
 def main():
-    try:
+    def draw():
         for path in plot_run(simulate()):
             print(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
-    except Exception as error:
-        reason = str(error) if isinstance(error, MeasureError) else f"{type(error).__name__}: {error}"
-        print(f"doc/plots.py: {' '.join(reason.split())}", file=sys.stderr)
-        sys.exit(1)
+    guarded("doc/plots.py", draw, strict=False)
 
 
 if __name__ == "__main__":

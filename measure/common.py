@@ -221,11 +221,17 @@ def report(figures):
     print("\n".join(lines))
 
 
-def main(prog, measure):
+def guarded(prog, action, strict=True):
+    """Runs the action, and turns any failure into one line on stderr and exit status 1. Strict
+    arithmetic makes a division by zero or an overflow a failure as well."""
     try:
-        with np.errstate(divide="raise", over="raise", invalid="raise", under="ignore"):
-            report(measure(command_parser(prog), sys.argv[1:]))
+        with np.errstate(**({"divide": "raise", "over": "raise", "invalid": "raise", "under": "ignore"} if strict else {})):
+            action()
     except Exception as error:
         reason = str(error) if isinstance(error, MeasureError) else f"{type(error).__name__}: {error}"
         print(f"{prog}: {' '.join(reason.split())}", file=sys.stderr)
         sys.exit(1)
+
+
+def main(prog, measure):
+    guarded(prog, lambda: report(measure(command_parser(prog), sys.argv[1:])))

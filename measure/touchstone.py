@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.common import MeasureError, Parser, read_table
+from measure.common import MeasureError, Parser, guarded, read_table
 from measure.sparam import MODES
 
 REFERENCE_OHMS = 100
@@ -56,12 +56,7 @@ def write(argv):
 
 
 def main():
-    try:
-        write(sys.argv[1:])
-    except Exception as error:
-        reason = str(error) if isinstance(error, MeasureError) else f"{type(error).__name__}: {error}"
-        print(f"measure.touchstone: {' '.join(reason.split())}", file=sys.stderr)
-        sys.exit(1)
+    guarded("measure.touchstone", lambda: write(sys.argv[1:]), strict=False)
 
 
 if __name__ == "__main__":

@@ -49,7 +49,7 @@ def test_table_names_the_run_and_the_model(tmp_path):
     text = characteristics.table(config, path, "signoff run at a commit")
     assert "Run: signoff run at a commit." in text
     assert "     - 17.2\n     - 17.6\n     - 17.6\n" in text
-    assert "model (gain error" in text and "at least -14" in text
+    assert "model, from the extracted layout's devices" in text and "at least -14" in text
 
 
 @pytest.mark.parametrize("values, reason", [

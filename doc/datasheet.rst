@@ -1,0 +1,472 @@
+yamrx 2.0 GHz differential LNA
+==============================
+
+yamrx is the low-noise amplifier of a 2.0 GHz receive front end on IHP SG13G2. It is a
+differential cascode with inductive source degeneration, whose common-gate devices are
+capacitively cross-coupled: a cap_cmim capacitor Cc runs from each cascode's source to the gates
+of the opposite cascode, which raises the cascode's effective transconductance and lowers its
+noise. A mode pin selects high gain or a low-current mode. The amplifier has no trim, so every
+figure below is untrimmed.
+
+The IP has no digital logic. The mode pin drives transistor-level switches through an inverter
+of the core's own, so no logic testbench or OpenROAD flow belongs to it.
+
+The drawn core lna_core holds the input pair, the cascodes, the coupling capacitors, the tank's
+resistors and capacitors, the mode switches and the bias mirror. The gate coils (9.0 nH, Q of
+15), source coils (1.25 nH, Q of 10) and load coils (5.8 nH, Q of 10) are lumped models outside
+the core. Every MOS device is sg13_lv, every resistor rppd and every capacitor cap_cmim.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - RF input, 100 ohm differential source, DC-isolated inside the core
+   * - outp, outn
+     - output
+     - RF output, DC at vdd through the load coils, each loaded by 150 fF of the next stage
+   * - hg
+     - input
+     - mode, CMOS level: 1 selects high gain, 0 low current
+   * - iref
+     - input
+     - bias reference, 100 uA into the pin, which is the mirror's gate node vb
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+   * - vss
+     - ground
+     - ground and substrate
+
+The drawn core adds gp and gn (inner ends of the gate coils) and sp and sn (tops of the source
+coils), and passes outp and outn to the load coils.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - hg
+     - Mode
+     - Core
+   * - 1
+     - high gain
+     - full core current, cascode sections A and B on, tank unshunted
+   * - 0
+     - low current
+     - about half the core current (switched replica fingers at their sources), section B off
+       (its bias line cut from vcas and pulled to vss), tank shunted by an rppd resistor through
+       a PMOS switch
+
+The input devices stay on in both modes, so the input match holds.
+
+Operating conditions
+--------------------
+
+Every figure is taken with the 100 ohm differential source at 290 K through an ideal bench
+balun, 150 fF on each output, hg driven by a kit inverter, and iref from a PMOS mirror of kit
+devices fed from vdd. The corners are the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors
+     - Supply
+     - Temperature
+   * - tt
+     - typical
+     - typical
+     - 1.2 V
+     - 27 C
+   * - slow_cold
+     - ss
+     - wcs
+     - 1.08 V
+     - -20 C
+   * - slow_hot
+     - ss
+     - wcs
+     - 1.08 V
+     - 85 C
+   * - fast_cold
+     - ff
+     - bcs
+     - 1.32 V
+     - -20 C
+
+Electrical characteristics
+--------------------------
+
+The table gives the least, typical and greatest value over the four corners of each row that
+signoff holds, where typical is tt, or the mean over the 16 fixed-seed mismatch samples at tt for
+the rows that have them. Every row is taken on the extracted layout of lna_core with its coils and
+testbench around it, except the model's rows: iip3_lg comes from the model, and the gain errors
+set the model against the extracted layout.
+
+.. include:: characteristics.rst
+
+The specification's stretch row nf_hg_stretch and the 3-sigma power rows are printed and gate
+nothing.
+
+Curves
+------
+
+.. figure:: lna_gain.png
+
+   Voltage gain at the pins in both modes, extracted layout (solid) and model (dotted), tt.
+
+.. figure:: lna_noise_figure.png
+
+   Noise figure in high-gain mode, extracted layout from .noise (solid) and model (dotted), tt.
+
+.. figure:: lna_s11.png
+
+   Differential S11 in both modes, extracted layout, tt.
+
+.. figure:: lna_stability.png
+
+   Rollett K and \|Delta\|, differential (solid) and common mode (dotted), extracted layout, tt.
+
+.. figure:: lna_twotone.png
+
+   Output spectrum of the two-tone transient in low-current mode at -30 dBm a tone, schematic,
+   tt, 0.5 ps largest step.
+
+The curves are drawn by ``make plots`` (doc/plots.py) from a ``signoff sim`` run at tt of the
+ac, noise, sparam and model benches on the extracted core, and from the record of
+``make twotone``. ``make touchstone`` writes the differential S-parameters of both modes at tt as
+build/touchstone/lna_hg.s2p and lna_lg.s2p (Touchstone 1.0, 100 ohm reference), for the next
+stage's designers.
+
+Bias reference
+--------------
+
+The iref pin is the gate node vb of the wide-swing mirror, one gate-source voltage of the replica
+above vss. The reference source must deliver 100 uA into the pin while leaving the headroom below
+between the pin and vdd. vb reaches the input gates through rppd resistors, and the cascode bias
+vcas comes from a branch of its own from vdd, so the pin does not depend on vcas. A start-up
+path, a PMOS gated by vcas over an NMOS diode, holds the pin near its working voltage while vcas
+is low, so a reference that arrives before the supply does not charge the input gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - vdd less the iref pin voltage (V)
+     - 0.569
+     - 0.366
+     - 0.409
+     - 0.729
+   * - half the supply current over the reference current, high gain
+     - 33.9
+     - 33.2
+     - 33.3
+     - 34.8
+   * - the same, low current
+     - 16.8
+     - 16.5
+     - 16.6
+     - 17.6
+   * - least drain-source voltage of the input devices (V)
+     - 0.386
+     - 0.224
+     - 0.253
+     - 0.516
+   * - power, high gain (mW)
+     - 8.30
+     - 7.19
+     - 7.28
+     - 9.48
+   * - power, low current (mW)
+     - 4.19
+     - 3.64
+     - 3.70
+     - 4.87
+
+The power figures count the 100 uA into the iref pin as drawn from vdd. The specification states power
+at tt only. Over the 16 fixed-seed mismatch samples at tt the highest power is 9.02 mW in
+high-gain mode and 4.60 mW in low-current mode (sample 5).
+
+Power-up and mode change
+------------------------
+
+The startup testbench brings the reference up 1 us before and 1 us after the supply. In every
+case and at every corner neither input gate nor the iref pin rises above the settled supply, and
+the supply current 1 us after both are up lies within 0.0003 % of its final value. After the mode
+pin rises or falls, driven by the kit inverter, the core current overshoots its new value by at
+most 1.1e-6 % and lies within 0.0013 % of it from 1 us after the edge. The function testbench
+runs a -30 dBm tone through power-up, high gain, low current and high gain again, and every
+window clears its mode's gain limit by at least 3.20 dB (fast_cold), with at most 53 mV of swing
+on either output.
+
+Linearity
+---------
+
+IIP3 is taken from the model at every corner, as the specification asks. The model is a
+third-order Volterra estimate from the Taylor coefficients of M1 and M3 up to the third order in
+Vgs and Vds, swept at each device's own operating point at the corner. The second-order products
+at 0.1 and 3.9 GHz are solved in the common-mode half circuit, in which each cascode gate follows
+its own source through Cc. The figures below come from the model bench of the clean-clone run on
+the extracted core, for tones at 1.95 and 2.05 GHz, and are the lower of the intercepts of the
+two third-order products.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IIP3 at the source (dBm)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - low current
+     - 6.05
+     - 0.01
+     - 0.12
+     - 6.13
+   * - high gain
+     - 5.71
+     - 0.31
+     - 0.66
+     - 8.77
+
+``make twotone`` runs a two-tone transient on the schematic at -30 dBm a tone, with the largest
+time step bounded at 1 ps and again at 0.5 ps, and the model bench on the same schematic at the
+same corners. The 20 ns record starts after 10 ns of settling and holds two periods of the 100 MHz
+tone spacing. The transient's gain at each tone agrees with the ac testbench within 0.002 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Transient, 1 ps
+     - Transient, 0.5 ps
+     - Model
+     - Model less transient
+   * - low current, tt
+     - 6.22 dBm
+     - 6.24 dBm
+     - 6.46 dBm
+     - +0.22 dB
+   * - low current, slow_cold
+     - -0.46 dBm
+     - -0.46 dBm
+     - -0.17 dBm
+     - +0.29 dB
+   * - high gain, tt
+     - 5.40 dBm
+     - 5.42 dBm
+     - 5.75 dBm
+     - +0.33 dB
+
+Halving the step moves the transient's figure by 0.02 dB at most, and the model lies within the
+1 dB that ``make twotone`` holds it to. No two-tone transient was run on the extracted core,
+because its RF fingers make a transient several times slower. In low-current mode the model reads
+6.05 dBm (tt) and 0.01 dBm (slow_cold) on the extracted core, against 6.46 and -0.17 dBm on the
+schematic.
+
+Stability
+---------
+
+The sparam testbench runs a differential 2-port (100 ohm ports through ideal baluns) and a
+4-port with 50 ohm single-ended ports, which is converted to mixed mode for the common-mode
+figures. Each figure is the least K or the largest \|Delta\| from 0.1 to 10 GHz, on the extracted
+core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - K, high gain, differential
+     - 48.9
+     - 50.2
+     - 48.2
+     - 49.6
+   * - \|Delta\|, high gain, differential
+     - 0.854
+     - 0.873
+     - 0.871
+     - 0.831
+   * - K, low current, differential
+     - 84.6
+     - 88.0
+     - 87.8
+     - 84.2
+   * - \|Delta\|, low current, differential
+     - 0.838
+     - 0.859
+     - 0.858
+     - 0.813
+   * - K, high gain, common mode
+     - 18.0
+     - 17.4
+     - 18.8
+     - 15.5
+   * - \|Delta\|, high gain, common mode
+     - 0.832
+     - 0.852
+     - 0.850
+     - 0.810
+   * - K, low current, common mode
+     - 31.8
+     - 30.9
+     - 32.8
+     - 12.9
+   * - \|Delta\|, low current, common mode
+     - 0.821
+     - 0.840
+     - 0.839
+     - 0.799
+
+The amplifier has little common-mode rejection: at tt the common-mode transmission \|Scc21\|
+peaks at 1.39 at 1.58 GHz in high-gain mode and at 0.76 in low-current mode. No row asks for
+rejection.
+
+Model
+-----
+
+The model (model/, described in its own reference, LNA model) is the p side of the amplifier
+written as nodal equations, in a differential and a common-mode half circuit. It holds the input
+network with Lg, Ls, Cdc, Cx and the coil losses, node x with the full cross-coupled admittance of
+M3 including Cgd3, the cascode output conductance, and the tank with Rload, Ctune, the next
+stage's 150 fF and, in low-current mode, the shunt. Every element comes from the netlist that the
+bench is given, and its value from a simulation of the device alone at the corner and at its own
+operating point. Nothing is fitted to the amplifier's gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain at 2.0 GHz (dB)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - high gain, model
+     - 17.69
+     - 17.98
+     - 17.73
+     - 17.21
+   * - high gain, extracted layout
+     - 17.64
+     - 17.92
+     - 17.67
+     - 17.16
+   * - low current, model
+     - 15.12
+     - 15.19
+     - 14.83
+     - 14.88
+   * - low current, extracted layout
+     - 15.07
+     - 15.13
+     - 14.77
+     - 14.83
+
+The model's noise figure in high-gain mode at 2.0 GHz is 1.87 dB at tt against 2.11 dB from
+.noise on the extracted core, and 2.43 against 2.64 dB at slow_hot. It leaves out induced gate
+noise and reads 0.21 to 0.27 dB under .noise at the four corners. No row holds it.
+
+Cross-coupling
+--------------
+
+The crosscouple bench runs at every corner in CI. It compares the extracted core as drawn with
+the same netlist in which each coupling capacitor's node-x end is moved to vss, so that the gates
+see the same capacitance with no coupling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, coupled and grounded
+     - NF, coupled and grounded
+     - Cascode share of the output noise, coupled and grounded
+   * - tt
+     - 17.64, 17.22 dB
+     - 2.11, 2.17 dB
+     - 0.77, 1.33 %
+   * - slow_cold
+     - 17.92, 17.28 dB
+     - 1.98, 2.05 dB
+     - 0.79, 1.48 %
+   * - slow_hot
+     - 17.67, 16.97 dB
+     - 2.64, 2.74 dB
+     - 1.22, 2.24 %
+   * - fast_cold
+     - 17.16, 16.91 dB
+     - 1.79, 1.83 dB
+     - 0.56, 0.95 %
+
+Crossings
+---------
+
+The shortest bench of each block was run once on the extracted core at the crossings that the
+specification's ranges allow beyond the sign-off corners (fast and hot at 1.08 V, and the
+passives' corners against the transistors' at 1.2 V and 27 C), as recorded in Crossing runs.
+Every block works there. The one own-row miss is the low-current band tilt at ss with bcs
+passives, 1.003 dB against the 1 dB of the tilt_lg row, which is listed there and not kept as a
+row. The sparam testbench was run again at the crossings once its 4-port run was added, and the
+common-mode K stays at 15.8 or above and \|Delta\| at 0.850 or below in both modes.
+
+Layout
+------
+
+.. figure:: lna_core_layout.png
+
+   The drawn core, from layout/lna_core.py (``make layout-png``).
+
+The drawn core measures 216.4 um by 163.2 um (35,319 um2). It is mirror-symmetric about a
+vertical axis, with the input pair interdigitated in one row between dummies and a ptap guard
+ring, the replicas either side of the axis, and the four coupling crossings of equal length on
+TopMetal1 on the node x side. In the clean-clone run, ``signoff run signoff/lna_core.toml`` ends SIGNOFF
+PASS: no DRC error, an LVS match of 58 devices and 10 ports, gain_hg_core 17.16 dB at worst
+(fast_cold), and no LU.b, wide-line spacing or unlabelled-port finding by the project's own rule
+script.
+
+Verification
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it shows
+     - In CI
+   * - ``signoff run signoff/lna.toml``
+     - every row above at four corners on the extracted core, 16 mismatch samples at tt where a
+       row has them, and two planted circuit faults (coupling tied to its own side, caught by
+       gain_hg at 9.39 dB, and Cx returned to vss, caught by s11_hg at -5.15 dB, which also
+       moves the model's high-gain gain from 17.69 to 24.89 dB at tt)
+     - yes, SIGNOFF PASS
+   * - ``signoff run signoff/lna_core.toml``
+     - DRC, LVS, the own rule script and gain_hg_core on the drawn core, and the planted layout
+       fault (coupling drawn to its own side, caught by LVS)
+     - yes, SIGNOFF PASS
+   * - ``make twotone``
+     - the two-tone transient on the schematic beside the model
+     - no, recorded above
+   * - ``make crossings``
+     - the crossings of supply, temperature and process
+     - no, recorded in Crossing runs
+   * - ``make plots``, ``make touchstone``
+     - the curves above and the Touchstone files
+     - no
+
+The whole ``.ci/run`` of commit ac570d0 took 13 min 17 s on a clean clone with 8 cores, of which
+the spec rows of lna.toml took 680 s.

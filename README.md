@@ -40,10 +40,12 @@ device is sg13_lv, every resistor rppd and every capacitor cap_cmim.
 
 Worst value over the corners tt, slow_cold, slow_hot and fast_cold (and the 16 fixed-seed mismatch
 samples at tt where a row has them), from `signoff run signoff/lna.toml` as .ci/run ran it on a
-clean clone on 2026-12-24 (SIGNOFF OPEN, only the model's rows open). Every figure comes from the
-extracted layout of lna_core, simulated with its coils and testbench around it. The bench's hg
-driver is the kit's inverter, extracted from the kit's layout as well. No figure comes from the
-model yet.
+clean clone of commit ac570d0 on 2026-12-24, which ended SIGNOFF PASS. Every figure comes from
+the extracted layout of lna_core, simulated with its coils and testbench around it, except
+iip3_lg, which comes from the model, and the model's gain errors, which set the model against the
+extracted layout. The bench's hg driver is the kit's inverter, extracted from the kit's layout as
+well. The datasheet gives the least, typical and greatest value of every row, the curves, the
+two-tone record and the model beside the transistors.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
@@ -51,18 +53,20 @@ model yet.
 | nf_hg | at most 4.0 dB | 2.64 dB | slow_hot |
 | nf_hg_stretch | at most 3.0 dB at tt | 2.11 dB | tt |
 | gain_lg | at least 8 dB | 14.77 dB | slow_hot |
-| iip3_lg | at least -14 dBm | not measured (model not built) | |
+| iip3_lg | at least -14 dBm | 0.01 dBm (model) | slow_cold |
 | s11_hg | at most -8 dB | -13.31 dB | fast_cold |
 | s11_lg | at most -8 dB | -9.41 dB | slow_hot |
 | k_hg, k_lg | above 1 | 48.2, 84.2 | slow_hot, fast_cold |
 | delta_hg, delta_lg | below 1 | 0.873, 0.859 | slow_cold |
+| k_cm_hg, k_cm_lg (own) | above 1 | 15.5, 12.9 | fast_cold |
+| delta_cm_hg, delta_cm_lg (own) | below 1 | 0.852, 0.840 | slow_cold |
 | power_hg | at most 10 mW at tt | 8.30 mW | tt |
 | power_lg | at most 5 mW at tt | 4.19 mW | tt |
 | power_hg_mismatch, power_lg_mismatch | every sample within 10, 5 mW | 9.02, 4.60 mW | tt, sample 5 |
 | power_hg_3sigma, power_lg_3sigma (stretch) | at most 10, 5 mW | 9.60, 4.80 mW | tt |
 | function_tt | margin at least 0 dB | 3.49 dB | tt, sample 12 |
 | function | margin at least 0 dB | 3.20 dB | fast_cold |
-| model_gain_hg, model_gain_lg | within 1 dB | not measured (model not built) | |
+| model_gain_hg, model_gain_lg | within 1 dB | 0.064, 0.063 dB | slow_cold |
 | current_ratio | at most 0.6 | 0.513 | fast_cold |
 | vds_m1_min | at least 0.2 V | 0.224 V | slow_cold |
 | iref_headroom | at least 0.2 V | 0.366 V | slow_cold |
@@ -79,9 +83,25 @@ model yet.
 `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: DRC clean, LVS match (58 devices, 10
 ports), gain_hg_core 17.16 dB worst (fast_cold), and the own rule script finds no LU.b or
 wide-line spacing violation. The drawn core measures 35,319 um2 (doc/lna_core_layout.png, from
-`make layout-png`). Both planted faults are caught: the coupling tied to its own side in
-schematic and drawing alike drops high-gain gain to about 10 dB, and the same slip in the drawing
-alone fails LVS.
+`make layout-png`). The three planted faults are caught: the coupling tied to its own side in
+schematic and drawing alike drops high-gain gain to 9.39 dB (slow_hot), Cx returned to vss in
+schematic and drawing alike lifts high-gain S11 to -5.15 dB (slow_hot), and the coupling drawn
+to its own side in the drawing alone fails LVS. The Cx slip also moves the model: a model bench
+run at tt on a patched copy (`signoff sim`, extracted) read 24.89 dB of high-gain gain against
+17.69 dB and 0.21 dBm of low-current IIP3 against 6.05 dBm, and still agreed with the transistors
+within 0.061 dB.
+
+The model (model/) gives gain, noise figure and IIP3 against frequency and mode from sweeps of
+the extracted core's own devices at each corner, and runs in CI as the model bench. Its gain
+lies within 0.065 dB of the extracted layout's at every corner in both modes. `make twotone`
+runs the two-tone transient on the schematic at -30 dBm a tone, with the time step bounded at 1 ps
+and then 0.5 ps, beside the model on the same schematic:
+
+| Case | Transient, 0.5 ps | Model | Model less transient |
+|---|---|---|---|
+| low current, tt | 6.24 dBm | 6.46 dBm | +0.22 dB |
+| low current, slow_cold | -0.46 dBm | -0.17 dBm | +0.29 dB |
+| high gain, tt | 5.42 dBm | 5.75 dBm | +0.33 dB |
 
 The cross-coupling comparison runs in CI at every corner (`make crosscouple` runs it at tt). With
 the coupling against the same capacitors taken from node x to vss, on the extracted core:
@@ -93,8 +113,8 @@ the coupling against the same capacitors taken from node x to vss, on the extrac
 | slow_hot | 17.67, 16.97 dB | 2.64, 2.74 dB | 1.22, 2.24 % |
 | fast_cold | 17.16, 16.91 dB | 1.79, 1.83 dB | 0.56, 0.95 % |
 
-The crossing runs (`make crossings`, outside CI) are recorded in doc/crossings.rst. The whole
-`.ci/run` on a clean clone took 10 min 9 s on 8 cores, and the time of each bench on the
+The crossing runs (`make crossings`, outside CI) are recorded in Crossing runs. The whole
+`.ci/run` on a clean clone took 13 min 17 s on 8 cores, and the time of each bench on the
 extracted core is in the design notes.
 
 ## Blocks
@@ -119,8 +139,8 @@ figures, and tests/ checks those measurements against known answers.
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, python3 with venv, and
 `signoff`, the sign-off command that judges every row of the specification. Only a run whose last
-line reads SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN: every item that fails
-is listed in `signoff/pending`.
+line reads SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS, and
+`signoff/pending` is empty.
 
 ```
 make          # every bench at tt on the schematic, with a table of results
@@ -129,8 +149,11 @@ make check    # the project's own tests
 ```
 
 Both commands set up their Python environment (build/venv, from requirements.txt) on first use.
-`make signoff` runs the whole sign-off, `make crosscouple` the coupling comparison, `make
-crossings` the crossing runs, `make layout-png` the layout picture, and `.ci/run` what CI runs.
+`make signoff` runs the whole sign-off, `make model` the model bench at tt, `make crosscouple` the
+coupling comparison, `make crossings` the crossing runs, `make twotone` the two-tone record,
+`make plots` the datasheet's curves (after `make twotone`), `make touchstone` the Touchstone files
+of both modes at tt (build/touchstone/), `make layout-png` the layout picture, and `.ci/run` what
+CI runs.
 The layout script and the rule script need a Python with the klayout module ($PYTHON_EXE or
 /usr/bin/python3 for the kit's PCells, the venv's pinned klayout for layout/rules.py).
 
