@@ -39,7 +39,8 @@ model: $(PYTHON) layout
 twotone: $(PYTHON)
 	$(PYTHON) bench/twotone.py
 
-plots: $(PYTHON) layout
+# the two-tone spectrum comes from the record of make twotone, which must be there
+plots: $(PYTHON) layout-png
 	$(PYTHON) doc/plots.py
 
 touchstone: $(PYTHON) layout
