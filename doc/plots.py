@@ -20,7 +20,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import ac, noise, sparam, twotone
-from measure.common import BOLTZMANN, T0, MeasureError, band, command_parser, guarded, read_table
+from measure.common import MeasureError, band, command_parser, guarded, read_table
 
 CONFIG = "signoff/lna.toml"
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
@@ -119,16 +119,13 @@ def limit(limits, name, bound):
 
 # curves
 
-def gain_db(vin, vout):
-    return 20 * np.log10(np.abs(vout) / np.abs(vin))
+# the measurement's own formulas, named here so that the cross-check can be tested against a wrong one
+gain_db = ac.gain_db
+noise_figure_db = noise.noise_figure_db
 
 
 def magnitude_db(values):
     return 20 * np.log10(np.abs(values))
-
-
-def noise_figure_db(density, source_ohms):
-    return 10 * np.log10(density ** 2 / (4 * BOLTZMANN * T0 * source_ohms))
 
 
 def stability(s11, s21, s12, s22):

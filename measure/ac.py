@@ -7,6 +7,10 @@ CENTER = 2.0e9
 EDGES = (1.9e9, 2.1e9)
 
 
+def gain_db(vin, vout):
+    return 20 * np.log10(np.abs(vout) / np.abs(vin))
+
+
 def gain_at(frequency, gain_db, at, path):
     # sweep points land a few ulps off their nominal values
     slack = 1e-9 * at
@@ -26,10 +30,10 @@ def mode_gain(folder, mode):
         where = frequency[np.argmax((vin == 0) | (vout == 0))]
         raise MeasureError(f"{table.path}: vin or vout is zero at {where:.6g} Hz")
 
-    gain_db = 20 * np.log10(np.abs(vout) / np.abs(vin))
-    center = gain_at(frequency, gain_db, CENTER, table.path)
-    tilt = max(abs(gain_at(frequency, gain_db, edge, table.path) - center) for edge in EDGES)
-    peak = frequency[np.argmax(gain_db)]
+    curve = gain_db(vin, vout)
+    center = gain_at(frequency, curve, CENTER, table.path)
+    tilt = max(abs(gain_at(frequency, curve, edge, table.path) - center) for edge in EDGES)
+    peak = frequency[np.argmax(curve)]
     return [(f"gain_{mode}_db", center), (f"tilt_{mode}_db", tilt), (f"peak_{mode}_ghz", peak / 1e9)]
 
 

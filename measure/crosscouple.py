@@ -55,15 +55,26 @@ class Netlist:
         if CELL not in self.subckts:
             raise MeasureError(f"no .subckt {CELL} in the netlist")
 
-    def devices(self, cell=CELL, path=(), parents=()):
-        """Every statement under the cell, with the instance path that leads to it."""
+    def devices(self, cell=CELL, path=(), parents=(), ports=None):
+        """Every statement under the cell, with the instance path that leads to it and its nets named
+        from the top of the cell (an inner net as path.net)."""
+        ports = ports or {}
+
+        def net(name):
+            return ports.get(name, ".".join((*path, name)))
+
         for statement in self.subckts[cell][1]:
+            nets = [net(node) for node in statement.nodes]
             if statement.name[0] == "x" and statement.model in self.subckts:
                 if statement.model in (*parents, cell):
                     raise MeasureError(f"subckt {statement.model} instantiates itself")
-                yield from self.devices(statement.model, (*path, statement.name), (*parents, cell))
+                inner = self.subckts[statement.model][0]
+                if len(inner) != len(nets):
+                    raise MeasureError(f"{statement.name} has {len(nets)} nodes, {statement.model} {len(inner)}")
+                yield from self.devices(statement.model, (*path, statement.name), (*parents, cell),
+                                        dict(zip(inner, nets)))
             else:
-                yield cell, path, statement
+                yield cell, path, statement, nets
 
     def nets(self, cell):
         ports, statements = self.subckts[cell]
@@ -93,7 +104,7 @@ def _statements(lines):
 def coupling_capacitors(netlist):
     """The four cap_cmim between a cascode gate net and node x, each as (cell, statement, gate node, x node)."""
     found = []
-    for cell, _, statement in netlist.devices():
+    for cell, _, statement, _ in netlist.devices():
         if statement.model != "cap_cmim" or statement.name[0] not in "xc" or len(statement.nodes) != 2:
             continue
         for gate, node in (statement.nodes, statement.nodes[::-1]):
@@ -130,7 +141,7 @@ def grounded(text):
 def cascode_devices(netlist):
     """Instance paths below the cell of the MOS devices between node x and an output."""
     found = []
-    for _, path, statement in netlist.devices():
+    for _, path, statement, _ in netlist.devices():
         if statement.name[0] not in "xm" or len(statement.nodes) != 4 or not MOS_MODEL.search(statement.model):
             continue
 
@@ -161,10 +172,15 @@ def cascode_share(log, devices):
 
 # simulations
 
-def deck(bench, header, netlist, extra=""):
+def bench_body(bench):
+    """A testbench without its title line, its includes made absolute."""
     body = (ROOT / "bench" / f"{bench}.sp").read_text().split("\n", 1)[1]
     body = body.replace(".include fixture.spice", f".include {ROOT}/bench/fixture.spice")
-    body = body.replace(".include ../circuit/lna.spice", f".include {ROOT}/circuit/lna.spice")
+    return body.replace(".include ../circuit/lna.spice", f".include {ROOT}/circuit/lna.spice")
+
+
+def deck(bench, header, netlist, extra=""):
+    body = bench_body(bench)
     body = body.replace(".endc", extra + ".endc")
     if extra:
         # a points-per-summary count makes ngspice list every device's noise
@@ -176,12 +192,13 @@ def deck(bench, header, netlist, extra=""):
 
 
 def simulate(folder, name, text):
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode or re.search(r"(?m)^(Error|.*[Tt]imestep too small)", log):
+    if done.returncode or re.search(r"(?m)^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted)", log):
         raise MeasureError(f"ngspice failed on {folder / name}.sp")
     return log
 

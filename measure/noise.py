@@ -1,8 +1,11 @@
-import math
-
 import numpy as np
 
 from measure.common import BOLTZMANN, T0, MeasureError, finite_float, main, read_table, run_folder
+
+
+def noise_figure_db(density, source_ohms):
+    """Noise figure of an input-referred noise density (V/sqrt(Hz)) against the source's own at 290 K."""
+    return 10 * np.log10(density ** 2 / (4 * BOLTZMANN * T0 * source_ohms))
 
 
 def measure(parser, argv):
@@ -27,8 +30,7 @@ def measure(parser, argv):
     density = float(np.interp(arguments.at, frequency, spectrum))
     if density == 0:
         raise MeasureError(f"{table.path}: inoise_spectrum is zero at {arguments.at:.6g} Hz")
-    source = 4 * BOLTZMANN * T0 * arguments.source_ohms
-    return [(arguments.name, 10 * math.log10(density ** 2 / source))]
+    return [(arguments.name, float(noise_figure_db(density, arguments.source_ohms)))]
 
 
 if __name__ == "__main__":

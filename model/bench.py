@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.common import MeasureError, main, run_folder
-from measure.crosscouple import deck, figures, simulate as simulate_bench
+from measure.crosscouple import deck, figures, simulate
 from model import lna, sweeps
 from model.netlist import check_sides, flatten, role, signal_elements
 
@@ -27,12 +27,12 @@ def characterise(folder, header, netlist, temperature):
     """The half circuit's parameters in both modes, from sweeps of its own devices and passives."""
     elements = flatten(Path(netlist).read_text())
     check_sides(elements)
-    view = [element for element, _ in signal_elements(elements)]
+    view = signal_elements(elements)
 
     # operating point of the whole lna, then each group of fingers alone about it
     devices = sweeps.group_devices(view)
     nets = sorted({net for device in devices for net in device.terminals.values()} - {"vss"})
-    sweeps.simulate(folder, "op", sweeps.operating_point_deck(header, netlist, nets, temperature))
+    simulate(folder, "op", sweeps.operating_point_deck(header, netlist, nets, temperature))
 
     # kit resistors and capacitors alone
     passives = {}
@@ -41,7 +41,7 @@ def characterise(folder, header, netlist, temperature):
             key = sweeps.passive_key(element)
             passives.setdefault(key, sweeps.Passive(element.model, dict(element.parameters)))
     listed = list(passives.values())
-    sweeps.simulate(folder, "passives", sweeps.passives_deck(header, listed, temperature))
+    simulate(folder, "passives", sweeps.passives_deck(header, listed, temperature))
     sweeps.read_passives(folder, listed)
 
     resistors, capacitors = [], []
@@ -66,7 +66,7 @@ def characterise(folder, header, netlist, temperature):
         for index, device in enumerate(devices):
             device.bias = {terminal: bias[net] for terminal, net in device.terminals.items()}
             place = Path(folder) / f"device_{mode}_{index}"
-            sweeps.simulate(place, "device", sweeps.device_deck(header, device, temperature))
+            simulate(place, "device", sweeps.device_deck(header, device, temperature))
             sweeps.read_device(place, device)
             parameters = {item.name: copy.copy(getattr(device, item.name)) for item in fields(lna.SmallSignal)}
             transistors.append(lna.Transistor(f"m{index}", *(role(device.terminals[name]) for name in "dgs"),
@@ -99,7 +99,7 @@ def write_curves(path, parameters):
 
 def transistor_gain(folder, header, netlist):
     place = Path(folder) / "transistors"
-    simulate_bench(place, "ac", deck("ac", header, netlist))
+    simulate(place, "ac", deck("ac", header, netlist))
     return figures("ac", place)
 
 

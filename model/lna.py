@@ -168,13 +168,8 @@ class HalfCircuit:
             raise MeasureError("the half circuit is singular") from None
         return {node: voltages[index] for node, index in self.nodes.items()}
 
-    def impedances(self, fixed=()):
-        y = self.matrix()
-        for node in fixed:
-            index = self.nodes[node]
-            y[index, :] = 0
-            y[index, index] = 1
-        return np.linalg.inv(y)
+    def impedances(self):
+        return np.linalg.inv(self.matrix())
 
 
 def half_circuit(parameters, frequency, sign, source=True):
@@ -208,9 +203,8 @@ def half_circuit(parameters, frequency, sign, source=True):
         circuit.capacitor(capacitor.a, capacitor.b, capacitor.capacitance)
 
     for device in parameters.transistors:
-        gate = device.g
-        if device.rg > 0 and gate is not None and gate[1] == "p":
-            gate = (f"gate:{device.name}", "p")
+        gate = inner_gate(device)
+        if gate != device.g:
             circuit.admittance(device.g, gate, 1 / device.rg)
         circuit.capacitor(gate, device.s, device.cgs)
         circuit.capacitor(gate, device.d, device.cgd)
@@ -225,9 +219,10 @@ def half_circuit(parameters, frequency, sign, source=True):
 
 
 def inner_gate(device):
+    """The node behind the gate resistance, which only a gate on the p side has."""
     if device.rg > 0 and device.g is not None and device.g[1] == "p":
-        return f"gate:{device.name}"
-    return device.g[0] if device.g else None
+        return (f"gate:{device.name}", "p")
+    return device.g
 
 
 # gain
@@ -286,7 +281,7 @@ def noise_figure_db(parameters, frequency):
 
 # third-order intercept
 
-MONOMIALS = {order: [(m, order - m) for m in range(order + 1)] for order in (1, 2, 3)}
+MONOMIALS = {order: [(m, order - m) for m in range(order + 1)] for order in (2, 3)}
 
 
 def _one_side(device):
@@ -299,7 +294,7 @@ def _controls(device, voltages):
         if where is None:
             return 0.0
         return voltages[where[0]] * (1 if where[1] == "p" else voltages["_sign"])
-    gate = value((inner_gate(device), "p")) if device.g is not None else 0.0
+    gate = value(inner_gate(device))
     source = value(device.s)
     return gate - source, value(device.d) - source
 
@@ -325,6 +320,16 @@ def first_order(parameters, frequency):
     voltages = circuit.solve({"pin": 0.5 * 2 / parameters.source_ohms})
     voltages["_sign"] = DM
     return voltages
+
+
+def _products(series, order, kernel):
+    """Sum over the monomials of one order of coefficient times the symmetrised product, where kernel
+    holds (vgs, vds) for each slot."""
+    total = 0.0
+    for m, n in MONOMIALS[order]:
+        factors = [[slot[0] for slot in kernel]] * m + [[slot[1] for slot in kernel]] * n
+        total += series.get((m, n), 0.0) * _symmetric(factors)
+    return total
 
 
 def _symmetric(factors):
@@ -355,27 +360,21 @@ def intercept(parameters, low, high):
 
     # second order at the sum and the difference, both common mode
     def second(fa, fb):
-        currents = []
-        for index, device in enumerate(devices):
-            total = 0.0
-            for m, n in MONOMIALS[2]:
-                factors = [[u1[fa][index][0], u1[fb][index][0]]] * m + [[u1[fa][index][1], u1[fb][index][1]]] * n
-                total += device.taylor.get((m, n), 0.0) * _symmetric(factors)
-            currents.append((device, total))
+        currents = [(device, _products(device.taylor, 2, [u1[fa][index], u1[fb][index]]))
+                    for index, device in enumerate(devices)]
         voltages = _solve_source(parameters, fa + fb, CM, currents)
         return [_controls(device, voltages) for device in devices]
 
-    u2 = {(0, 1): second(low, low), (0, 2): second(low, -high), (1, 2): second(low, -high)}
+    # slots 0 and 1 hold the same tone, so their pairs with slot 2 share one solution
+    difference = second(low, -high)
+    u2 = {(0, 1): second(low, low), (0, 2): difference, (1, 2): difference}
 
     # third order at 2 low - high
     currents = []
     for index, device in enumerate(devices):
         series = device.taylor
         kernel = [u1[frequency][index] for frequency in slots]
-        total = 0.0
-        for m, n in MONOMIALS[3]:
-            factors = [[kernel[slot][0] for slot in range(3)]] * m + [[kernel[slot][1] for slot in range(3)]] * n
-            total += series.get((m, n), 0.0) * _symmetric(factors)
+        total = _products(series, 3, kernel)
         # a second-order coefficient mixes each first-order term with the second-order term of the other two slots
         for m, n in MONOMIALS[2]:
             coefficient = series.get((m, n), 0.0)

@@ -4,8 +4,6 @@ from dataclasses import dataclass
 from measure.common import MeasureError
 from measure.crosscouple import Netlist
 
-CELL = "lna_core"
-GROUND_PORTS = ("vss", "vdd")
 
 # the nets of one side that carry the signal, found by name so that the schematic's
 # hierarchical nets (xcascode.gap) and the extracted netlist's flat ones (xcascode_gap) both serve
@@ -51,58 +49,29 @@ class Element:
 
 def flatten(text):
     """Every device of lna_core with its nets named from the top of the cell."""
-    netlist = Netlist(text)
-    return list(_expand(netlist, CELL, {}, ""))
-
-
-def _expand(netlist, cell, ports, prefix, parents=()):
-    names, statements = netlist.subckts[cell]
-
-    def net(name):
-        if name in ports:
-            return ports[name]
-        return f"{prefix}.{name}" if prefix else name
-
-    for statement in statements:
-        nets = [net(node) for node in statement.nodes]
-        if statement.name[0] == "x" and statement.model in netlist.subckts:
-            if statement.model in (*parents, cell):
-                raise MeasureError(f"subckt {statement.model} instantiates itself")
-            inner = netlist.subckts[statement.model][0]
-            if len(inner) != len(nets):
-                raise MeasureError(f"{statement.name} has {len(nets)} nodes, {statement.model} {len(inner)}")
-            path = f"{prefix}.{statement.name}" if prefix else statement.name
-            yield from _expand(netlist, statement.model, dict(zip(inner, nets)), path, (*parents, cell))
-            continue
-
-        parameters = {}
-        for word in statement.parameters:
-            key, value = word.split("=", 1)
-            parameters[key] = value
-        name = f"{prefix}.{statement.name}" if prefix else statement.name
+    elements = []
+    for _, path, statement, nets in Netlist(text).devices():
+        name = ".".join((*path, statement.name))
+        parameters = dict(word.split("=", 1) for word in statement.parameters)
         if statement.name[0] == "c":
-            yield Element(name, "c", "", nets, {"c": number(statement.model)})
+            elements.append(Element(name, "c", "", nets, {"c": number(statement.model)}))
         elif statement.name[0] == "r":
-            yield Element(name, "r", "", nets, {"r": number(statement.model)})
+            elements.append(Element(name, "r", "", nets, {"r": number(statement.model)}))
         elif statement.name[0] == "x" and MOS.search(statement.model):
-            yield Element(name, "mos", statement.model, nets, parameters)
+            elements.append(Element(name, "mos", statement.model, nets, parameters))
         elif statement.name[0] == "x" and statement.model in ("rppd", "cap_cmim"):
-            yield Element(name, statement.model, statement.model, nets, parameters)
+            elements.append(Element(name, statement.model, statement.model, nets, parameters))
         elif statement.name[0] == "x":
             raise MeasureError(f"{name}: subckt {statement.model} is not defined in the netlist")
         else:
             raise MeasureError(f"{name}: element kind '{statement.name[0]}' is not modelled")
+    return elements
 
 
 def signal_elements(elements):
-    """The elements seen from the p side: each with a node on the p side, the mirror side's nodes marked."""
-    kept = []
-    for element in elements:
-        roles = [role(net) for net in element.nets]
-        if not any(found and found[1] == "p" for found in roles):
-            continue
-        kept.append((element, roles))
-    return kept
+    """The elements seen from the p side, each with a net on the p side."""
+    return [element for element in elements
+            if any(found and found[1] == "p" for found in map(role, element.nets))]
 
 
 def check_sides(elements):

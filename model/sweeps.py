@@ -1,12 +1,11 @@
 import math
-import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from measure.common import MeasureError, read_table
+from measure.crosscouple import bench_body
 from model.lna import SmallSignal
 from model.netlist import NODES, role
 
@@ -25,30 +24,15 @@ TAYLOR_ORDER = 3
 # lna_core's ports as the testbench names them
 PORTS = {"gp": "xdut.gp", "gn": "xdut.gn", "sp": "xdut.sp", "sn": "xdut.sn", "outp": "outp", "outn": "outn",
          "hg": "hg", "iref": "iref", "vdd": "vdd", "vss": "0"}
-ERROR = re.compile(r"(?m)^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted)")
 
 
 def probe(net):
     return PORTS.get(net, f"xdut.xcore.{net}")
 
 
-def simulate(folder, name, text):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode or ERROR.search(log):
-        raise MeasureError(f"ngspice failed on {folder / name}.sp")
-    return log
-
-
 def testbench(header, netlist):
     """The ac testbench's circuit, without its control section."""
-    body = (ROOT / "bench" / "ac.sp").read_text().split("\n", 1)[1]
-    body = body.replace(".include fixture.spice", f".include {ROOT}/bench/fixture.spice")
-    body = body.replace(".include ../circuit/lna.spice", f".include {ROOT}/circuit/lna.spice")
+    body = bench_body("ac")
     if ".control" not in body:
         raise MeasureError("bench/ac.sp has no control section")
     return f".include {header}\n.include {netlist}\n" + body.split(".control")[0]
