@@ -468,5 +468,5 @@ Verification
      - the curves above and the Touchstone files
      - no
 
-The whole ``.ci/run`` of commit ac570d0 took 13 min 17 s on a clean clone with 8 cores, of which
-the spec rows of lna.toml took 680 s.
+The whole ``.ci/run`` of commit 6a1c128 took 13 min 55 s on a clean clone with 8 cores, of which
+the spec rows of lna.toml took 711 s.

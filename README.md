@@ -40,7 +40,7 @@ device is sg13_lv, every resistor rppd and every capacitor cap_cmim.
 
 Worst value over the corners tt, slow_cold, slow_hot and fast_cold (and the 16 fixed-seed mismatch
 samples at tt where a row has them), from `signoff run signoff/lna.toml` as .ci/run ran it on a
-clean clone of commit ac570d0 on 2026-12-24, which ended SIGNOFF PASS. Every figure comes from
+clean clone of commit 6a1c128 on 2026-12-24, which ended SIGNOFF PASS. Every figure comes from
 the extracted layout of lna_core, simulated with its coils and testbench around it, except
 iip3_lg, which comes from the model, and the model's gain errors, which set the model against the
 extracted layout. The bench's hg driver is the kit's inverter, extracted from the kit's layout as
@@ -114,7 +114,7 @@ the coupling against the same capacitors taken from node x to vss, on the extrac
 | fast_cold | 17.16, 16.91 dB | 1.79, 1.83 dB | 0.56, 0.95 % |
 
 The crossing runs (`make crossings`, outside CI) are recorded in Crossing runs. The whole
-`.ci/run` on a clean clone took 13 min 17 s on 8 cores, and the time of each bench on the
+`.ci/run` on a clean clone took 13 min 55 s on 8 cores, and the time of each bench on the
 extracted core is in the design notes.
 
 ## Blocks
