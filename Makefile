@@ -7,6 +7,10 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
 
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
+# The kit's PCell library writes its preprocessed modules into the temporary folder and deletes
+# them after loading, so each layout build runs with a temporary folder of its own.
+OWN_TMPDIR = mkdir -p build/tmp && tmp=$$(mktemp -d $(CURDIR)/build/tmp/layout.XXXXXX) && TMPDIR=$$tmp
+
 .PHONY: all venv check signoff model crosscouple crossings twotone plots touchstone layout layout-png clean
 
 all: $(PYTHON)
@@ -49,10 +53,10 @@ touchstone: $(PYTHON) layout
 
 layout:
 	mkdir -p build/layout
-	$(LAYOUT_PYTHON) layout/lna_core.py build/layout/lna_core.gds
+	$(OWN_TMPDIR) $(LAYOUT_PYTHON) layout/lna_core.py build/layout/lna_core.gds
 
 layout-png: layout
-	$(LAYOUT_PYTHON) layout/picture.py build/layout/lna_core.gds doc/lna_core_layout.png
+	$(OWN_TMPDIR) $(LAYOUT_PYTHON) layout/picture.py build/layout/lna_core.gds doc/lna_core_layout.png
 
 clean:
 	rm -rf build

@@ -5,7 +5,9 @@ import sys
 
 import klayout.db as db
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("layout/lna_core.py: PDK_ROOT is not set, so the kit's PCells cannot be found")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401
 
