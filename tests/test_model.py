@@ -78,6 +78,39 @@ def test_cubic_device_gives_iip3_from_g1_and_g3_alone():
     assert lna.iip3_dbm(cubic(g1, -g3)) == pytest.approx(intercept_dbm(g1, g3), abs=0.01)
 
 
+def tank_load(centre, g1, g3, parallel=200.0, inductance=2e-9):
+    # a parallel tank at the output, so the two products see unequal loads
+    capacitance = 1 / ((2 * math.pi * centre) ** 2 * inductance)
+    circuit = parameters(
+        coils=[lna.Coil(None, P("out"), inductance, 0.0, 0.0)],
+        resistors=[short(P("pin"), P("g")), lna.Resistor(P("out"), None, parallel)],
+        transistors=[lna.Transistor("m1", P("out"), P("g"), None, gm=g1, gds=0.0,
+                                    taylor={(1, 0): g1, (3, 0): g3})],
+        load=capacitance)
+
+    def load(frequency):
+        omega = 2 * math.pi * frequency
+        return abs(1 / (1 / parallel + 1j * omega * capacitance + 1 / (1j * omega * inductance)))
+    return circuit, load
+
+
+@pytest.mark.parametrize("centre, lower", [(1.9e9, "low"), (2.1e9, "high")])
+def test_iip3_is_the_lower_of_two_unequal_intercepts_in_either_order(centre, lower):
+    g1, g3, low, high = 40e-3, -0.5, 1.95e9, 2.05e9
+    circuit, load = tank_load(centre, g1, g3)
+
+    # each product is set against its nearer tone, through the load at both frequencies
+    expected = {"low": intercept_dbm(g1, g3) + 10 * math.log10(load(low) / load(2 * low - high)),
+                "high": intercept_dbm(g1, g3) + 10 * math.log10(load(high) / load(2 * high - low))}
+    assert lna.intercept(circuit, low, high) == pytest.approx(expected["low"], abs=0.01)
+    assert lna.intercept(circuit, high, low) == pytest.approx(expected["high"], abs=0.01)
+    assert abs(expected["low"] - expected["high"]) > 1
+
+    # the tank nearer a product makes that product's intercept the lower one
+    assert lna.iip3_dbm(circuit, low, high) == pytest.approx(expected[lower], abs=0.01)
+    assert lna.iip3_dbm(circuit, high, low) == pytest.approx(expected[lower], abs=0.01)
+
+
 def test_even_term_alone_makes_no_third_order_product():
     with pytest.raises(MeasureError):
         lna.iip3_dbm(cubic(40e-3, 0.0, g2=0.3))
@@ -193,6 +226,49 @@ def test_a_garbled_operating_point_fails(tmp_path, write_wrdata, garble):
         sweeps.read_operating_point(tmp_path, "hg", ["xp"])
     with pytest.raises(MeasureError):
         sweeps.read_operating_point(tmp_path, "lg", ["xp"])
+
+
+PASSIVE_OHMS, PASSIVE_ENDS, PASSIVE_FARADS = 2.4e3, (3e-15, 7e-15), 320e-15
+
+
+def write_passives(folder, write_wrdata):
+    # an rppd with unequal end capacitances, then a cap_cmim, as the passives deck writes them
+    omega = 2 * math.pi * 2e9
+    resistor = np.array([[1 / PASSIVE_OHMS + 1j * omega * PASSIVE_ENDS[0], -1 / PASSIVE_OHMS],
+                         [-1 / PASSIVE_OHMS, 1 / PASSIVE_OHMS + 1j * omega * PASSIVE_ENDS[1]]])
+    capacitor = 1j * omega * PASSIVE_FARADS * np.array([[1, -1], [-1, 1]])
+    write_wrdata(folder / "passives_dc.data", "temp-sweep", [27.0],
+                 {"i(va0)": [-1 / PASSIVE_OHMS], "i(vb0)": [1 / PASSIVE_OHMS], "i(va1)": [0.0], "i(vb1)": [0.0]})
+    for column, name in enumerate(("a", "b")):
+        vectors = {}
+        for index, matrix in enumerate((resistor, capacitor)):
+            # a source's current flows into its positive node, against the current into the device
+            vectors[f"i(va{index})"] = [-matrix[0, column]]
+            vectors[f"i(vb{index})"] = [-matrix[1, column]]
+        write_wrdata(folder / f"passives_{name}.data", "frequency", [2e9], vectors)
+    return [sweeps.Passive("rppd", {"w": "0.5u", "l": "6u"}), sweeps.Passive("cap_cmim", {"w": "18u", "l": "18u"})]
+
+
+def test_passives_come_back_from_their_admittances(tmp_path, write_wrdata):
+    resistor, capacitor = sweeps.read_passives(tmp_path, write_passives(tmp_path, write_wrdata))
+    assert resistor.resistance == pytest.approx(PASSIVE_OHMS, rel=1e-6)
+    assert resistor.shunt == pytest.approx(PASSIVE_ENDS, rel=1e-6)
+    assert capacitor.capacitance == pytest.approx(PASSIVE_FARADS, rel=1e-6)
+    assert capacitor.resistance == math.inf
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no current"])
+def test_a_missing_or_garbled_passive_sweep_fails(tmp_path, write_wrdata, garble, damage):
+    passives = write_passives(tmp_path, write_wrdata)
+    if damage == "missing":
+        (tmp_path / "passives_b.data").unlink()
+    elif damage == "garbled":
+        garble(tmp_path / "passives_a.data", 1, lambda line: line.replace("e", "x", 1))
+    else:
+        write_wrdata(tmp_path / "passives_dc.data", "temp-sweep", [27.0],
+                     {"i(va0)": [1 / PASSIVE_OHMS], "i(vb0)": [-1 / PASSIVE_OHMS], "i(va1)": [0.0], "i(vb1)": [0.0]})
+    with pytest.raises(MeasureError):
+        sweeps.read_passives(tmp_path, passives)
 
 
 # netlist reading

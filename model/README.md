@@ -76,4 +76,4 @@ The bench exits with status 1, and prints no figure, when $SIGNOFF_HEADER, $SIGN
 
 ## Tests
 
-tests/test_model.py holds the model's textbook limits: the real part of the input impedance equal to gm Ls / Cgs with lossless coils, a tank alone peaking at 1 / (2π √(LC)) with the gain of its parallel resistor, a device with only a cubic term giving IIP3 from g1 and g3 alone, a chain of two quadratic stages whose second-order voltage sees the common-mode load of node x, and a matched resistive pad whose noise figure is 3 dB. The sweep readers are tested on device data written from a known polynomial and a known admittance matrix, with swapped capacitances, and on missing, garbled and short files, which must fail.
+tests/test_model.py holds the model's textbook limits: the real part of the input impedance equal to gm Ls / Cgs with lossless coils, a tank alone peaking at 1 / (2π √(LC)) with the gain of its parallel resistor, a device with only a cubic term giving IIP3 from g1 and g3 alone, the same device into a tank tuned nearer one product or the other, whose lower intercept is the figure whichever order the tones are given in, a chain of two quadratic stages whose second-order voltage sees the common-mode load of node x, and a matched resistive pad whose noise figure is 3 dB. The sweep readers are tested on device data written from a known polynomial and a known admittance matrix, with swapped capacitances, on a resistor with unequal end capacitances and a capacitor written from their admittances, and on missing, garbled and short files, which must fail.
