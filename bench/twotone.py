@@ -1,11 +1,10 @@
 import concurrent.futures
 import csv
-import re
 import sys
 import time
 from pathlib import Path
 
-from simulation import last_words, signoff_sim, summary_figures
+from simulation import SimulationError, config_rows, corner_figures, last_words, row_for, signoff_sim
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "bench/twotone.toml"
@@ -24,6 +23,13 @@ MINUTES = 30
 OUT = Path("build/twotone")
 
 
+def wanted(bench):
+    """Figure name and row name of each figure that a bench must leave in its values.csv."""
+    rows = config_rows(ROOT, CONFIG)
+    figures = [FIGURE] if bench == BENCH else list(MODEL_FIGURES.values())
+    return {figure: row_for(rows, f"{bench}.{figure}") for figure in figures}
+
+
 def simulate(bench, corner, folder, settings=()):
     arguments = [CONFIG, bench, "--corner", corner, "--schematic", "--samples", "0", "-j", "1",
                  *[word for setting in settings for word in ("--at", setting)]]
@@ -32,28 +38,22 @@ def simulate(bench, corner, folder, settings=()):
     seconds = time.monotonic() - start
     if fault:
         return {"fault": fault, "seconds": seconds}
-    result = read(stdout, bench, corner)
-    if result is None:
-        result = {"fault": last_words(stdout, stderr, returncode)}
-    elif returncode != 0 and not result.get("fault"):
+    result = read(ROOT / folder, bench, corner)
+    if result.get("fault"):
+        result["fault"] += f" ({last_words(stdout, stderr, returncode)})"
+    elif returncode != 0:
         result["fault"] = f"signoff sim exited with {returncode}"
     result["seconds"] = seconds
     return result
 
 
-def read(text, bench, corner):
-    summaries = re.findall(rf"(?m)^{bench} {re.escape(corner)}[^:]*: (.*)$", text)
-    if len(summaries) != 1:
-        return None
-    figures = summary_figures(summaries[0])
-    if figures is None:
-        return {"fault": summaries[0]}
-    figures = {name: float(value) for name, value in figures.items()}
-    wanted = FIGURE if bench == BENCH else list(MODEL_FIGURES.values())
-    missing = [name for name in ([wanted] if isinstance(wanted, str) else wanted) if name not in figures]
-    if missing:
-        return {"fault": f"no {' '.join(missing)} in: {summaries[0]}"}
-    return {"figures": figures}
+def read(folder, bench, corner):
+    try:
+        names = wanted(bench)
+        figures = corner_figures(folder, names.values(), corner)
+    except SimulationError as error:
+        return {"fault": str(error)}
+    return {"figures": {figure: figures[row].value for figure, row in names.items()}}
 
 
 def main():
