@@ -1,9 +1,3 @@
-"""Count LU.b and wide-line spacing violations in an SG13G2 layout, and the netlist's unlabelled ports.
-
-The rules are those of the SG13G2 Layout Rules, sections 5.16 (M1.e, M1.f),
-5.17 (Mn.e, Mn.f), 5.25 (TM2.bR) and 7.2 (LU.b).
-"""
-
 import argparse
 import math
 import os
@@ -27,6 +21,7 @@ TOPMETAL2 = (134, 0)
 LABEL_METALS = [8, 10, 30, 50, 67, 126, 134]
 LABEL_DATATYPES = [25, 2]
 
+# SG13G2 Layout Rules, sections 5.16 (M1.e, M1.f), 5.17 (Mn.e, Mn.f), 5.25 (TM2.bR) and 7.2 (LU.b)
 LU_B_REACH = 20.0
 CIRCLE_POINTS = 128
 
@@ -212,7 +207,7 @@ class Parser(argparse.ArgumentParser):
 
 
 def main():
-    parser = Parser(description=__doc__.splitlines()[0])
+    parser = Parser(description="LU.b and wide-line spacing violations of an SG13G2 layout")
     parser.add_argument("gds")
     parser.add_argument("--cell")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST") or None)

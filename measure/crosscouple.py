@@ -1,5 +1,3 @@
-"""Gain, noise figure and cascode noise share with the cross-coupling and with the cascode gates grounded at RF."""
-
 import os
 import re
 import subprocess

@@ -1,4 +1,4 @@
-* lna_core, extracted by Magic
+* lna_core written for the rule script's test in the form of a Magic extraction
 .subckt lna_core gp gn sp sn outp outn hg iref vdd vss
 X0 xp gp sp vss sg13_lv_nmos w=2u l=0.13u ng=1
 X1 xn gn sn vss sg13_lv_nmos w=2u l=0.13u ng=1
