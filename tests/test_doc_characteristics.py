@@ -121,3 +121,10 @@ def test_a_missing_record_fails(tmp_path):
     path.unlink()
     with pytest.raises(characteristics.TableError, match="file missing"):
         characteristics.table(config, path, "run")
+
+
+def test_markup_in_a_condition_is_escaped(tmp_path):
+    config, path = write(tmp_path, RECORD)
+    config.write_text(CONFIG.replace('about = "gain"', 'about = "largest |S11 S22 - S12 S21|, gain_hg *"'))
+    text = characteristics.table(config, path, "run")
+    assert entry(text, "gain_hg")[0] == r"largest \|S11 S22 - S12 S21\|, gain\_hg \*"
