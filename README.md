@@ -4,8 +4,10 @@ yamrx is the low-noise amplifier of a 2.0 GHz receive front end on IHP SG13G2. I
 cascode with inductive source degeneration, whose common-gate devices are capacitively
 cross-coupled: a cap_cmim capacitor runs from each cascode's source to the gates of the opposite
 cascode, so the cascode gate swings against its source and its effective transconductance rises
-by 1 + k, k being the capacitive division at the cascode gate. A mode pin selects high gain or a
-low-current mode. The amplifier has no trim.
+by 1 + k, k being the capacitive division at the cascode gate. The coupling is that of A 0.18 um
+Differential LNA with reduced Power Consumption (Section II.D), here without the coils that the
+paper adds at the input device's drain and at the cascode's gate. A mode pin selects high gain or
+a low-current mode. The amplifier has no trim.
 
 ```
    inp --Lg--+                                               +--Ld-- vdd
@@ -71,8 +73,8 @@ two-tone record and the model beside the transistors.
 | vds_m1_min | at least 0.2 V | 0.224 V | slow_cold |
 | iref_headroom | at least 0.2 V | 0.366 V | slow_cold |
 | startup_overshoot | at most 50 mV | 0 mV | every corner |
-| startup_settle | at most 2 % | 0.0002 % | fast_cold |
-| mode_overshoot | at most 20 % | 0.000001 % | fast_cold |
+| startup_settle | at most 2 % | 0.00023 % | fast_cold |
+| mode_overshoot | at most 20 % | 1.1e-6 % | fast_cold |
 | mode_settle | at most 2 % | 0.0012 % | fast_cold |
 | swing_max | at most 0.3 V | 0.053 V | slow_cold |
 | tilt_hg | at most 1 dB | 0.92 dB | fast_cold |
@@ -80,22 +82,23 @@ two-tone record and the model beside the transistors.
 | gain_lift | at least 0.2 dB | 0.25 dB | fast_cold |
 | m3_share_ratio | at most 0.7 | 0.59 | fast_cold |
 
-`signoff run signoff/lna_core.toml` ends SIGNOFF PASS: DRC clean, LVS match (58 devices, 10
-ports), gain_hg_core 17.16 dB worst (fast_cold), and the own rule script finds no LU.b or
-wide-line spacing violation. The drawn core measures 35,319 um2 (doc/lna_core_layout.png, from
-`make layout-png`). The three planted faults are caught: the coupling tied to its own side in
-schematic and drawing alike drops high-gain gain to 9.39 dB (slow_hot), Cx returned to vss in
-schematic and drawing alike lifts high-gain S11 to -5.15 dB (slow_hot), and the coupling drawn
-to its own side in the drawing alone fails LVS. The Cx slip also moves the model: a model bench
-run at tt on a patched copy (`signoff sim`, extracted) read 24.89 dB of high-gain gain against
-17.69 dB and 0.21 dBm of low-current IIP3 against 6.05 dBm, and still agreed with the transistors
-within 0.061 dB.
+In the same clean clone, `signoff run signoff/lna_core.toml` ended SIGNOFF PASS: DRC clean, LVS
+match (58 devices, 10 ports), a core area of 35,319 um2, gain_hg_core 17.16 dB worst (fast_cold),
+and no LU.b or wide-line spacing violation from the own rule script. The three planted faults
+were caught in the same runs. The coupling tied to its own side in schematic and drawing alike
+dropped high-gain gain to 9.39 dB (slow_hot), Cx returned to vss in schematic and drawing alike
+lifted high-gain S11 to -5.15 dB (slow_hot), and the coupling drawn to its own side in the drawing
+alone failed LVS. The Cx slip also moves the model. A model bench run at tt on a patched copy of
+the extracted core (`signoff sim signoff/lna.toml model`, recorded with commit 0b716b3) read
+24.89 dB of high-gain gain against 17.69 dB and 0.21 dBm of low-current IIP3 against 6.05 dBm,
+and still agreed with the transistors within 0.061 dB.
 
 The model (model/) gives gain, noise figure and IIP3 against frequency and mode from sweeps of
-the extracted core's own devices at each corner, and runs in CI as the model bench. Its gain
-lies within 0.065 dB of the extracted layout's at every corner in both modes. `make twotone`
-runs the two-tone transient on the schematic at -30 dBm a tone, with the time step bounded at 1 ps
-and then 0.5 ps, beside the model on the same schematic:
+the extracted core's own devices at each corner, and runs in CI as the model bench. Its gain lay
+within 0.064 dB of the extracted layout's at every corner in both modes in the sign-off run.
+`make twotone` runs the two-tone transient on the schematic at -30 dBm a tone, with the time step
+bounded at 1 ps and then 0.5 ps, beside the model on the same schematic. Its record, committed
+with 0b716b3, reads:
 
 | Case | Transient, 0.5 ps | Model | Model less transient |
 |---|---|---|---|
@@ -104,7 +107,8 @@ and then 0.5 ps, beside the model on the same schematic:
 | high gain, tt | 5.42 dBm | 5.75 dBm | +0.33 dB |
 
 The cross-coupling comparison runs in CI at every corner (`make crosscouple` runs it at tt). With
-the coupling against the same capacitors taken from node x to vss, on the extracted core:
+the coupling against the same capacitors taken from node x to vss, on the extracted core, the
+crosscouple bench printed the following in the sign-off run.
 
 | Corner | Gain coupled, grounded | NF coupled, grounded | Cascode noise share coupled, grounded |
 |---|---|---|---|
@@ -115,7 +119,7 @@ the coupling against the same capacitors taken from node x to vss, on the extrac
 
 The crossing runs (`make crossings`, outside CI) are recorded in Crossing runs. The whole
 `.ci/run` on a clean clone took 13 min 55 s on 8 cores, and the time of each bench on the
-extracted core is in the design notes.
+extracted core is in Design notes (Bench times on the extracted core).
 
 ## Blocks
 
@@ -157,5 +161,5 @@ CI runs.
 The layout script and the rule script need a Python with the klayout module ($PYTHON_EXE or
 /usr/bin/python3 for the kit's PCells, the venv's pinned klayout for layout/rules.py).
 
-Design review findings are kept in doc/design_review.rst and the failures met while designing in
-doc/design_notes.rst.
+Design review findings are kept in Design review, and the failures met while designing in Design
+notes.

@@ -46,7 +46,7 @@ sparam4_M.data comes from the same testbench with the baluns cut off and a 50 oh
 | 3 | outp |
 | 4 | outn |
 
-The single-ended matrix S is converted to mixed mode as Smm = M S M^-1 (Bockelman and Eisenstadt), where the rows of M are (1, -1, 0, 0), (0, 0, 1, -1), (1, 1, 0, 0) and (0, 0, 1, 1), each divided by √2. Smm then holds Sdd, Sdc, Scd and Scc as 2 by 2 blocks, input before output, with references of 100 ohm differential and 25 ohm common mode. k_cm_min_M is the least K and delta_cm_max_M the largest |Delta| of Scc from 0.1 to 10 GHz, by the formulas above. k_dd_min_M is the least K of Sdd over the same span and is given for information, as a check on the 2-port run. It can differ from k_min_M only through mode conversion, because the baluns short the common mode while the single-ended ports terminate it in 25 ohm. A mixed-mode transmission (Scc12, Scc21, Sdd12 or Sdd21) is taken as zero when it is below 1e-6 of the sum of the magnitudes of the single-ended entries that form it, because only the rounding of the file is then left of it.
+The single-ended matrix S is converted to mixed mode as Smm = M S M^-1, as in Combined Differential and Common-Mode Scattering Parameters: Theory and Simulation (the conversion from standard to mixed-mode S-parameters), where the rows of M are (1, -1, 0, 0), (0, 0, 1, -1), (1, 1, 0, 0) and (0, 0, 1, 1), each divided by √2. Smm then holds Sdd, Sdc, Scd and Scc as 2 by 2 blocks, input before output, with references of 100 ohm differential and 25 ohm common mode. k_cm_min_M is the least K and delta_cm_max_M the largest |Delta| of Scc from 0.1 to 10 GHz, by the formulas above. k_dd_min_M is the least K of Sdd over the same span and is given for information, as a check on the 2-port run. It can differ from k_min_M only through mode conversion, because the baluns short the common mode while the single-ended ports terminate it in 25 ohm. A mixed-mode transmission (Scc12, Scc21, Sdd12 or Sdd21) is taken as zero when it is below 1e-6 of the sum of the magnitudes of the single-ended entries that form it, because only the rounding of the file is then left of it.
 
 The noise figure is 10 log10(v^2 / (4 k T0 R)) with T0 = 290 K, where v is inoise_spectrum interpolated linearly at --at and R is --source-ohms. The input source's own resistor must therefore be at 290 K and be the only source resistance.
 
@@ -131,4 +131,4 @@ The tests are under tests/ (test_measure_*.py, with decks in tests/cases/measure
 
     build/venv/bin/python -m pytest tests/test_measure_*.py
 
-ngspice must be on the path. Two tests run it on resistive pads between 100 ohm differential ports, whose S-parameters and noise figure are known by hand, and two on a differential L pad between four 50 ohm single-ended ports, numbered in two orders, whose mixed-mode S-parameters are known by hand. One runs it on a series RLC and an RC loaded divider, whose gains are known by hand as well, and one checks the wrdata layout above. The others write their own data in the wrdata layout to a temporary folder. The net finder of measure.crosscouple is tested on a small schematic-style and a flat extracted-style netlist in tests/cases/.
+ngspice must be on the path. Two tests run it on resistive pads between 100 ohm differential ports, whose S-parameters and noise figure are known in closed form, and two on a differential L pad between four 50 ohm single-ended ports, numbered in two orders, whose mixed-mode S-parameters are known in closed form. One runs it on a series RLC and an RC loaded divider, whose gains are known in closed form as well, and one checks the wrdata layout above. The others write their own data in the wrdata layout to a temporary folder. The net finder of measure.crosscouple is tested on a small schematic-style and a flat extracted-style netlist in tests/cases/.
