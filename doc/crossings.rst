@@ -33,8 +33,9 @@ bench/crossings.toml) and are not part of CI.
 
 The benches and the blocks they exercise are ac (cascode_pair, output_tank), sparam (input_pair),
 power (bias_mirror, mode_switch) and startup (bias_mirror, mode_switch). Every figure below is
-from the extracted core, in the run of ``make crossings`` at the state of the design that this
-document describes, which gave figures in all 12 runs in 359 s on 8 cores.
+from the extracted core, in the run of ``make crossings`` recorded with commit 07a5d22, which gave
+figures in all 12 runs in 359 s on 8 cores. The table names the figures that the benches printed
+then. ``make crossings`` now records the rows of each bench from the values.csv of its run.
 
 .. list-table::
    :header-rows: 1
@@ -137,8 +138,8 @@ Common-mode stability at the crossings
 
 The sparam testbench gained its 4-port run after the crossing runs above, so it was run once more
 at each crossing on the extracted core, with ``signoff sim bench/crossings.toml sparam --corner
-CROSSING --samples 0``. The 2-port figures repeat those above, and the common-mode figures hold
-their rows at every crossing.
+CROSSING --samples 0`` (recorded with commit 0b716b3). The 2-port figures repeated those above,
+and the common-mode figures held their rows at every crossing.
 
 .. list-table::
    :header-rows: 1

@@ -106,11 +106,16 @@ devices fed from vdd. The corners are the following.
 Electrical characteristics
 --------------------------
 
-The table gives the least, typical and greatest value over the four corners of each row that
-signoff holds, where typical is tt, or the mean over the 16 fixed-seed mismatch samples at tt for
-the rows that have them. Every row is taken on the extracted layout of lna_core with its coils and
-testbench around it, except the model's rows: iip3_lg comes from the model, and the gain errors
-set the model against the extracted layout.
+Unless another run is named, every figure in this datasheet comes from the sign-off run, which
+is ``signoff run signoff/lna.toml`` as .ci/run ran it on a clean clone of commit 6a1c128. It ended
+SIGNOFF PASS and simulated the extracted layout of lna_core with its coils and testbench around it.
+
+The table below is generated from the values.csv of that run and gives each row that signoff
+holds. For a row judged at the four corners, the minimum and maximum are the least and greatest
+corner and typical is tt. For a mismatch row they are the least and greatest of the 16
+fixed-seed samples at tt, and typical is their mean. For a 3-sigma row they are the mean less and
+plus three sigma of the same samples. The last column of each row says which of these applies.
+iip3_lg comes from the model, and the gain errors set the model against the extracted layout.
 
 .. include:: characteristics.rst
 
@@ -141,76 +146,41 @@ Curves
    Output spectrum of the two-tone transient in low-current mode at -30 dBm a tone, schematic,
    tt, 0.5 ps largest step.
 
-The curves are drawn by ``make plots`` (doc/plots.py) from a ``signoff sim`` run at tt of the
-ac, noise, sparam and model benches on the extracted core, and from the record of
-``make twotone``. ``make touchstone`` writes the differential S-parameters of both modes at tt as
-build/touchstone/lna_hg.s2p and lna_lg.s2p (Touchstone 1.0, 100 ohm reference), for the next
-stage's designers.
+The curves were drawn by ``make plots`` (doc/plots.py) at commit ac570d0, from a ``signoff sim``
+run of signoff/lna.toml at tt of the ac, noise, sparam and model benches on the extracted core,
+and from the record of ``make twotone`` on the schematic at the same commit. Each plot's title
+names its netlist and bench. ``make touchstone`` writes the differential S-parameters of both
+modes at tt as build/touchstone/lna_hg.s2p and lna_lg.s2p (Touchstone 1.0, 100 ohm reference),
+for the next stage's designers.
 
 Bias reference
 --------------
 
 The iref pin is the gate node vb of the wide-swing mirror, one gate-source voltage of the replica
-above vss. The reference source must deliver 100 uA into the pin while leaving the headroom below
-between the pin and vdd. vb reaches the input gates through rppd resistors, and the cascode bias
+above vss. The reference source must deliver 100 uA into the pin with as little headroom to vdd
+as the row iref_headroom shows, which was least at slow_cold (0.366 V in the power bench of the
+sign-off run). vb reaches the input gates through rppd resistors, and the cascode bias
 vcas comes from a branch of its own from vdd, so the pin does not depend on vcas. A start-up
 path, a PMOS gated by vcas over an NMOS diode, holds the pin near its working voltage while vcas
 is low, so a reference that arrives before the supply does not charge the input gates.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_cold
-   * - vdd less the iref pin voltage (V)
-     - 0.569
-     - 0.366
-     - 0.409
-     - 0.729
-   * - half the supply current over the reference current, high gain
-     - 33.9
-     - 33.2
-     - 33.3
-     - 34.8
-   * - the same, low current
-     - 16.8
-     - 16.5
-     - 16.6
-     - 17.6
-   * - least drain-source voltage of the input devices (V)
-     - 0.386
-     - 0.224
-     - 0.253
-     - 0.516
-   * - power, high gain (mW)
-     - 8.30
-     - 7.19
-     - 7.28
-     - 9.48
-   * - power, low current (mW)
-     - 4.19
-     - 3.64
-     - 3.70
-     - 4.87
-
-The power figures count the 100 uA into the iref pin as drawn from vdd. The specification states power
-at tt only. Over the 16 fixed-seed mismatch samples at tt the highest power is 9.02 mW in
-high-gain mode and 4.60 mW in low-current mode (sample 5).
+The power figures count the 100 uA into the iref pin as
+drawn from vdd. The specification states power at tt only. Over the 16 fixed-seed mismatch samples
+at tt the highest power is 9.02 mW in high-gain mode and 4.60 mW in low-current mode, both in
+sample 5 (rows power_hg_mismatch and power_lg_mismatch).
 
 Power-up and mode change
 ------------------------
 
-The startup testbench brings the reference up 1 us before and 1 us after the supply. In every
-case and at every corner neither input gate nor the iref pin rises above the settled supply, and
-the supply current 1 us after both are up lies within 0.0003 % of its final value. After the mode
-pin rises or falls, driven by the kit inverter, the core current overshoots its new value by at
-most 1.1e-6 % and lies within 0.0013 % of it from 1 us after the edge. The function testbench
-runs a -30 dBm tone through power-up, high gain, low current and high gain again, and every
-window clears its mode's gain limit by at least 3.20 dB (fast_cold), with at most 53 mV of swing
-on either output.
+The startup testbench brings the reference up 1 us before and 1 us after the supply. In the
+sign-off run, in every case and at every corner, neither input gate nor the iref pin rose above
+the settled supply (row startup_overshoot), and the supply current 1 us after both were up lay
+within 0.00023 % of its final value (startup_settle, fast_cold). After the mode pin rose or fell,
+driven by the kit inverter, the core current overshot its new value by at most 1.1e-6 %
+(mode_overshoot) and lay within 0.0012 % of it from 1 us after the edge (mode_settle, fast_cold).
+The function testbench runs a -30 dBm tone through power-up, high gain, low current and high gain
+again. Every window cleared its mode's gain limit by at least 3.20 dB (function, fast_cold), with
+at most 53 mV of swing on either output (swing_max).
 
 Linearity
 ---------
@@ -219,9 +189,9 @@ IIP3 is taken from the model at every corner, as the specification asks. The mod
 third-order Volterra estimate from the Taylor coefficients of M1 and M3 up to the third order in
 Vgs and Vds, swept at each device's own operating point at the corner. The second-order products
 at 0.1 and 3.9 GHz are solved in the common-mode half circuit, in which each cascode gate follows
-its own source through Cc. The figures below come from the model bench of the clean-clone run on
-the extracted core, for tones at 1.95 and 2.05 GHz, and are the lower of the intercepts of the
-two third-order products.
+its own source through Cc. The figures below were printed by the model bench in the sign-off run,
+on the devices of the extracted core at each corner, for tones at 1.95 and 2.05 GHz. Each is the
+lower of the intercepts of the two third-order products. The low-current row is the row iip3_lg.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +215,8 @@ two third-order products.
 ``make twotone`` runs a two-tone transient on the schematic at -30 dBm a tone, with the largest
 time step bounded at 1 ps and again at 0.5 ps, and the model bench on the same schematic at the
 same corners. The 20 ns record starts after 10 ns of settling and holds two periods of the 100 MHz
-tone spacing. The transient's gain at each tone agrees with the ac testbench within 0.002 dB.
+tone spacing. The table is the record of ``make twotone`` (bench/twotone.toml, schematic) that was
+committed with 0b716b3.
 
 .. list-table::
    :header-rows: 1
@@ -273,17 +244,18 @@ tone spacing. The transient's gain at each tone agrees with the ac testbench wit
 
 Halving the step moves the transient's figure by 0.02 dB at most, and the model lies within the
 1 dB that ``make twotone`` holds it to. No two-tone transient was run on the extracted core,
-because its RF fingers make a transient several times slower. In low-current mode the model reads
-6.05 dBm (tt) and 0.01 dBm (slow_cold) on the extracted core, against 6.46 and -0.17 dBm on the
-schematic.
+because its RF fingers make a transient several times slower. In low-current mode the model read
+6.05 dBm (tt) and 0.01 dBm (slow_cold) on the extracted core in the sign-off run, against 6.46 and
+-0.17 dBm on the schematic in the record of ``make twotone``.
 
 Stability
 ---------
 
 The sparam testbench runs a differential 2-port (100 ohm ports through ideal baluns) and a
 4-port with 50 ohm single-ended ports, which is converted to mixed mode for the common-mode
-figures. Each figure is the least K or the largest \|Delta\| from 0.1 to 10 GHz, on the extracted
-core.
+figures. Each figure is the least K or the largest \|Delta\| from 0.1 to 10 GHz, from the sparam
+bench of the sign-off run, and each line of the table is a row that signoff holds (k_hg, delta_hg,
+k_lg, delta_lg, k_cm_hg, delta_cm_hg, k_cm_lg and delta_cm_lg, in that order).
 
 .. list-table::
    :header-rows: 1
@@ -334,9 +306,7 @@ core.
      - 0.839
      - 0.799
 
-The amplifier has little common-mode rejection: at tt the common-mode transmission \|Scc21\|
-peaks at 1.39 at 1.58 GHz in high-gain mode and at 0.76 in low-current mode. No row asks for
-rejection.
+No row asks for common-mode rejection, and none is stated.
 
 Model
 -----
@@ -345,9 +315,26 @@ The model (model/, described in its own reference, LNA model) is the p side of t
 written as nodal equations, in a differential and a common-mode half circuit. It holds the input
 network with Lg, Ls, Cdc, Cx and the coil losses, node x with the full cross-coupled admittance of
 M3 including Cgd3, the cascode output conductance, and the tank with Rload, Ctune, the next
-stage's 150 fF and, in low-current mode, the shunt. Every element comes from the netlist that the
-bench is given, and its value from a simulation of the device alone at the corner and at its own
-operating point. Nothing is fitted to the amplifier's gain.
+stage's 150 fF and, in low-current mode, the shunt. The elements take their values as follows.
+Nothing is fitted to the amplifier's gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Source of its value
+   * - devices, resistors and capacitors of lna_core, wiring capacitance of the extracted core
+     - the netlist that signoff gives the model bench, each kit device simulated alone at the corner
+       and, for a transistor, at its own operating point in the whole testbench
+   * - gate, source and load coils
+     - the coil instances of the IP's netlist (circuit/lna.spice), with the series loss for the
+       stated Q at 2 GHz
+   * - next stage's 150 fF and the 100 ohm source
+     - constants of the model, equal to the testbench's load and source
+
+The gains below were printed by the model bench in the sign-off run. The extracted layout's gain
+is that of the ac testbench, which the model bench runs on the same netlist. The rows
+model_gain_hg and model_gain_lg hold the difference.
 
 .. list-table::
    :header-rows: 1
@@ -378,16 +365,18 @@ operating point. Nothing is fitted to the amplifier's gain.
      - 14.77
      - 14.83
 
-The model's noise figure in high-gain mode at 2.0 GHz is 1.87 dB at tt against 2.11 dB from
-.noise on the extracted core, and 2.43 against 2.64 dB at slow_hot. It leaves out induced gate
-noise and reads 0.21 to 0.27 dB under .noise at the four corners. No row holds it.
+In the same run the model's noise figure in high-gain mode at 2.0 GHz was 1.87 dB at tt against
+2.11 dB from .noise on the extracted core (row nf_hg), and 2.43 against 2.64 dB at slow_hot. It
+leaves out induced gate noise and read 0.21 to 0.27 dB under .noise at the four corners. No row
+holds it.
 
 Cross-coupling
 --------------
 
 The crosscouple bench runs at every corner in CI. It compares the extracted core as drawn with
 the same netlist in which each coupling capacitor's node-x end is moved to vss, so that the gates
-see the same capacitance with no coupling.
+see the same capacitance with no coupling. The table holds what the bench printed in the
+sign-off run, and the rows gain_lift and m3_share_ratio are drawn from it.
 
 .. list-table::
    :header-rows: 1
@@ -419,7 +408,7 @@ Crossings
 The shortest bench of each block was run once on the extracted core at the crossings that the
 specification's ranges allow beyond the sign-off corners (fast and hot at 1.08 V, and the
 passives' corners against the transistors' at 1.2 V and 27 C), as recorded in Crossing runs.
-Every block works there. The one own-row miss is the low-current band tilt at ss with bcs
+Every block worked there. The one own-row miss is the low-current band tilt at ss with bcs
 passives, 1.003 dB against the 1 dB of the tilt_lg row, which is listed there and not kept as a
 row. The sparam testbench was run again at the crossings once its 4-port run was added, and the
 common-mode K stays at 15.8 or above and \|Delta\| at 0.850 or below in both modes.
@@ -429,13 +418,13 @@ Layout
 
 .. figure:: lna_core_layout.png
 
-   The drawn core, from layout/lna_core.py (``make layout-png``).
+   The drawn core as layout/lna_core.py drew it at commit a8db8c1 (``make layout-png``).
 
-The drawn core measures 216.4 um by 163.2 um (35,319 um2). It is mirror-symmetric about a
-vertical axis, with the input pair interdigitated in one row between dummies and a ptap guard
-ring, the replicas either side of the axis, and the four coupling crossings of equal length on
-TopMetal1 on the node x side. In the clean-clone run, ``signoff run signoff/lna_core.toml`` ends SIGNOFF
-PASS: no DRC error, an LVS match of 58 devices and 10 ports, gain_hg_core 17.16 dB at worst
+The drawn core is mirror-symmetric about a vertical axis, with the input pair interdigitated in
+one row between dummies and a ptap guard ring, the replicas either side of the axis, and the four
+coupling crossings of equal length on TopMetal1 on the node x side. In the same clean clone of
+6a1c128, ``signoff run signoff/lna_core.toml`` ended SIGNOFF PASS with no DRC error, an LVS match
+of 58 devices and 10 ports, a core area of 35,319 um2, gain_hg_core 17.16 dB at worst
 (fast_cold), and no LU.b, wide-line spacing or unlabelled-port finding by the project's own rule
 script.
 
@@ -451,8 +440,8 @@ Verification
    * - ``signoff run signoff/lna.toml``
      - every row above at four corners on the extracted core, 16 mismatch samples at tt where a
        row has them, and two planted circuit faults (coupling tied to its own side, caught by
-       gain_hg at 9.39 dB, and Cx returned to vss, caught by s11_hg at -5.15 dB, which also
-       moves the model's high-gain gain from 17.69 to 24.89 dB at tt)
+       gain_hg at 9.39 dB, and Cx returned to vss, caught by s11_hg at -5.15 dB, both at
+       slow_hot in the sign-off run)
      - yes, SIGNOFF PASS
    * - ``signoff run signoff/lna_core.toml``
      - DRC, LVS, the own rule script and gain_hg_core on the drawn core, and the planted layout
@@ -469,4 +458,6 @@ Verification
      - no
 
 The whole ``.ci/run`` of commit 6a1c128 took 13 min 55 s on a clean clone with 8 cores, of which
-the spec rows of lna.toml took 711 s.
+the spec rows of lna.toml took 711 s. The Cx fault also moves the model. A model bench run at tt
+on a patched copy of the extracted core (``signoff sim signoff/lna.toml model``, recorded with
+0b716b3) read 24.89 dB of high-gain model gain against 17.69 dB unpatched.
