@@ -1,47 +1,56 @@
 Design notes
 ============
 
-Failures met while the design was brought up, each with its cause and fix. Every figure here
-comes from a ``signoff sim signoff/lna.toml`` run at the corner named beside it (and of the bench
-named, where one is), on the schematic unless the extracted core is named. The bench times at the
-end come from the extracted core.
+Failures met while the design was brought up, each with its cause and fix. A figure of a failure
+or of its fix comes from a ``signoff sim signoff/lna.toml`` run of the bench and corner named
+beside it, made on the design of that time, and the design before a fix was never committed. The
+commit named with a figure is the one that recorded the failure and its fix. Figures of the design as it now stands come from the
+sign-off run, which is ``signoff run signoff/lna.toml`` as .ci/run ran it on a clean clone of
+commit 6a1c128 (extracted core, SIGNOFF PASS). Up to commit 7882ba7 every run was on the
+schematic. From aac0aeb on, ``signoff sim`` runs the extracted core unless ``--schematic`` is
+given, and a figure names its netlist where it is known.
 
 Gate resistance of the RF devices
 ---------------------------------
 
-The input pair first drawn as one device a side showed a real input impedance 40 ohm too high
-(tt). With ``rfmode=1`` the kit adds a gate resistance offset of 40 ohm (``rgo``) to every instance,
-whatever its finger count. M1 is therefore repeated as nine instances of eight fingers a side,
-which leaves about 4.4 ohm, and the cascode sections as two instances each.
+The input pair first drawn as one device a side showed a real input impedance well above its
+design value (tt, schematic, recorded with 7882ba7). With ``rfmode=1`` the kit adds a
+gate resistance offset of 40 ohm (``rgo``) to every instance, whatever its finger count. M1 is
+therefore repeated as nine instances of eight fingers a side, which leaves a ninth of that offset,
+and the cascode sections as two instances each.
 
 Transient run time
 ------------------
 
 The function bench first ran with a 5 ps print step. ngspice takes the print step as the largest
-time step, so 1 us took 206,000 steps and more than six minutes. With a 1 ns print step the
-truncation error control keeps the step small only while the tone is on, and the whole bench
-takes about 10,000 steps (``function``, tt). The transient gain then lies 0.3 dB under the AC
-gain (``function`` against ``ac``, tt). The number of RF instances (each with its
-non-quasi-static network) was cut from 75 to 37 for the same reason.
+time step, so the 1 us run needed at least 200,000 steps. With a 1 ns print step the truncation
+error control keeps the step small only while the tone is on, and the whole bench took about
+10,000 steps (``function``, tt, schematic, recorded with 7882ba7). The transient gain then lay
+0.3 dB under the AC gain (``function`` against ``ac``, tt, schematic, same commit). The number of
+RF instances (each with its non-quasi-static network) was cut from 75 to 37 for the same reason.
 
 Input-device headroom
 ---------------------
 
 The first cut, with a 72 um input device and a 72 um cascode, left 0.19 V across M1 in
-low-current mode (``power``, fast_cold), below the 0.2 V of the ``vds_m1_min`` row. M3 sits
-about 60 mV higher in gate-source voltage than M1 because of its body effect, and widening Rk
-alone pushed the iref pin to 1.04 V (slow_cold), beyond the reach of a PMOS mirror on 1.08 V.
+low-current mode (``power``, fast_cold, schematic, recorded with 7882ba7), below the 0.2 V of the
+``vds_m1_min`` row. M3 sits higher in gate-source voltage than M1 because of its body effect, and
+widening Rk alone pushed the iref pin beyond the reach of a PMOS mirror on 1.08 V at slow_cold.
 The input device was doubled to 144 um and the cascode to 288 um (with its replica), which
 brings the gate of M3 below that of M1, and Rk was then set for about 0.2 V.
 
 Reference compliance
 --------------------
 
-The bench reference mirror with 4 um PMOS devices gave only 83 uA into the iref pin at 0.88 V
-(slow_cold). It was widened to 320 um with 2 um length. At slow_cold the pin still sits at
-0.92 V, within about 0.16 V of the 1.08 V supply (``startup``, slow_cold, clean-clone sign-off
-run), where the mirror delivers about 97 uA (``power``, slow_cold, same run); ``core_per_iref``
-and the power figures are taken with that current.
+The bench reference mirror with 4 um PMOS devices fell short of 100 uA into the iref pin at
+slow_cold, and it was widened to 320 um with 2 um length. In the first cut the pin was vcas, the
+top of the self-biased mirror. It sat at 0.92 V at slow_cold, within about 0.16 V of the 1.08 V
+supply (``startup``, slow_cold, schematic, first cut at 7882ba7, recorded with b20a952).
+
+Since the wide-swing mirror (Design review, R10) the pin is vb, one gate-source voltage above
+vss. Its least headroom to vdd is 0.366 V at slow_cold (row ``iref_headroom``, ``power``,
+extracted, sign-off run of 6a1c128). ``core_per_iref`` and the power figures are taken with the
+current that the bench mirror delivers at that voltage.
 
 Output balun in the S-parameter bench
 -------------------------------------
@@ -61,60 +70,66 @@ supply.
 Cascode and coupling sizes
 --------------------------
 
-With the cascode twice as wide as the input device the coupling cost 0.85 dB of gain. The
-cascode was cut to 24 um a section (48 um a side, a third of M1) and Cc to 18 um by 18 um, the
-top plate on the cascode gate so that the bottom plate's parasitic loads node x. A sweep of the
-section width from 36 um to 16 um (scratch ac and noise runs on the schematic, coupled and grounded) showed the gain lift rising as the cascode
-shrinks, while the input devices lose drain-source voltage at slow_cold. 24 um is the narrowest
-section that keeps ``vds_m1_min`` above 0.2 V there.
+With the cascode twice as wide as the input device the coupling cost gain against the same
+capacitors grounded at RF (Design review, R9). The cascode was cut to 24 um a section (48 um a
+side, a third of M1) and Cc to 18 um by 18 um, the top plate on the cascode gate so that the
+bottom plate's parasitic loads node x. A sweep of the section width from 36 um to 16 um (scratch
+``ac`` and ``noise`` runs, coupled and grounded, schematic, recorded with aac0aeb) showed the gain
+lift rising as the cascode shrinks, while the input devices lose drain-source voltage at
+slow_cold. 24 um is the narrowest section that keeps ``vds_m1_min`` above 0.2 V there.
 
 The lift at 2.0 GHz also depends on where the input resonance sits. With the coupling the
 cascode presents a lower impedance at node x, so the Miller multiplication of M1's gate-drain
 capacitance falls and the input resonance moves up by a few per cent. At fast_cold, where the
 input network already peaks above 2.0 GHz, a gate coil of 8.6 nH gave a lift of -0.03 dB while
-the output side alone gained 0.3 dB (same scratch runs, schematic). The gate coil went back to 9.6 nH on the schematic, which
-centres the input at fast_cold, and to 9.0 nH once the extracted core's gate capacitance was in.
+the output side alone gained 0.3 dB (same scratch runs at fast_cold). The gate coil went back to
+9.6 nH on the schematic, which centres the input at fast_cold, and to 9.0 nH once the extracted
+core's gate capacitance was in.
 
 vcas headroom
 -------------
 
-The cascode at 70 uA/um needs about 1.04 V on its gate at slow_cold for M1 to keep 0.25 V. A
-first vcas branch with a 6 square rppd from vdd into a diode over a triode device gave 0.96 V
-and 0.176 V across M1 (``op`` scratch run, slow_cold). The branch was stiffened (3 squares, a
-0.5 um diode over a 4 um long triode device), which puts vcas 20 to 35 mV under vdd at every
-corner. At fast_cold the replica cascode then sits near triode, which the mirror tolerates
-because M1r stays saturated with its drain near its gate.
+The cascode at 70 uA/um needs about 1.04 V on its gate at slow_cold for M1 to keep 0.25 V
+(first-order estimate). A first vcas branch with a 6 square rppd from vdd into a diode over a
+triode device gave 0.96 V and 0.176 V across M1 (scratch operating-point run, slow_cold,
+schematic, recorded with aac0aeb). The branch was stiffened (3 squares, a
+0.5 um diode over a 4 um long triode device), which puts vcas a few tens of millivolts under vdd
+at every corner. At fast_cold the replica cascode then sits near triode, which the mirror
+tolerates because M1r stays saturated with its drain near its gate.
 
 Transient stall at fast_cold
 ----------------------------
 
-The power bench at fast_cold (``signoff sim``, schematic) ran for more than 10 minutes without
-finishing after the first resize. In low-current mode section B's gates go to vss while node x sits near 0.47 V, and the
-non-quasi-static nodes of the RF model (``rfmode=1``) chattered at the 1e-14 level, which held
-the time step near 1 ps. Looser ``chgtol`` helped but would have loosened the charge control of
-every small-signal transient. Section B is now drawn and simulated without the RF model, and
-the bench takes 5 s at fast_cold.
+The power bench at fast_cold (schematic, recorded with aac0aeb) ran for more than 10 minutes
+without finishing after the first resize. In low-current mode section B's gates go to vss while
+node x sits near 0.47 V, and the non-quasi-static nodes of the RF model (``rfmode=1``) chattered
+at the 1e-14 level, which held the time step near 1 ps. Looser ``chgtol`` helped but would have
+loosened the charge control of every small-signal transient. Section B is now drawn and
+simulated without the RF model, and the bench then took 5 s at fast_cold (same commit,
+schematic).
 
 Band edges
 ----------
 
-The gain peak sat at 1.92 GHz at slow_hot and 2.06 GHz at fast_cold (scratch ac runs on the
-schematic), and the MIM corners (10 %
-either way) move both resonances by about 5 %. With a 4.7 nH load the output tank had a loaded
-Q near 3.5 and the tilt reached 1.5 dB at the slow corners. The load coil was raised to 6 nH
-with a smaller tuning capacitor, and the tank was tuned above 2.0 GHz so that its rising edge
-offsets the input network's fall. Low-current mode then still tilted 1.4 dB at slow_hot because
+The gain peak sat at 1.92 GHz at slow_hot and 2.06 GHz at fast_cold (``ac``, schematic, recorded
+with aac0aeb), and the MIM corners (10 % either way) move both resonances by about 5 %. With a
+4.7 nH load the output tank had a loaded Q near 3.5 and the tilt reached 1.5 dB at the slow
+corners (same runs). The load coil was raised to 6 nH with a smaller tuning capacitor, and the
+tank was tuned above 2.0 GHz so that its rising edge offsets the input network's fall.
+Low-current mode then still tilted 1.4 dB at slow_hot (``ac``, schematic, same commit) because
 its input network has about half the real part and a higher Q. The source coil went from 1.1
 to 1.25 nH and the tank shunt from 4 um by 2.6 um to 4 um by 9 um, which brought every tilt
-under 0.9 dB on the schematic at a cost of about 1.5 dB of high-gain gain.
+under 0.9 dB on the schematic at a cost of about 1.5 dB of high-gain gain (``ac`` at the four
+corners, schematic, same commit).
 
-The extracted core peaked lower again, and low-current mode tilted 1.25 dB at slow_hot
-(``ac``-equivalent scratch run on the extracted netlist). The off-core coils were re-centred
+The extracted core peaked lower again, and low-current mode tilted 1.25 dB at slow_hot (scratch
+``ac`` run on the extracted netlist, recorded with 9ce2130). The off-core coils were re-centred
 (gate coil 9.0 nH, load coil 5.8 nH) and the shunt lengthened to 4 um by 14 um. The worst tilts
-of the sign-off run are then 0.92 dB (high gain, fast_cold) and 0.94 dB (low current, slow_hot),
-with little margin either way, because a 10 % MIM corner moves both resonances by 5 % and the
-two corners pull the band edges in opposite directions. At the crossing of slow transistors with
-fast passives the low-current tilt reaches 1.003 dB (crossing runs).
+of the sign-off run are then 0.92 dB (``tilt_hg``, fast_cold) and 0.94 dB (``tilt_lg``,
+slow_hot), with little margin either way, because a 10 % MIM corner moves both resonances by 5 %
+and the two corners pull the band edges in opposite directions. At the crossing of slow
+transistors with fast passives the low-current tilt reaches 1.003 dB (``make crossings`` at
+ss_rc_bcs, extracted, recorded with 07a5d22 in Crossing runs).
 
 Testbench faults
 ----------------
@@ -144,10 +159,10 @@ Model sweeps
 The first device decks of the model bench set ``abstol=1e-15`` to resolve the third-order
 coefficients. At the centre of its sweep the tank shunt switch sits at exactly zero
 drain-source voltage, and there the operating point failed through gmin and source stepping and
-fell into a transient operating point that never finished (model bench, tt). The decks now take
-the kit's absolute tolerance with ``reltol=1e-6``. The whole device sweep then takes 1 to 5 s a
-group, and the Taylor coefficients of M1 agree to six digits with those of a run at
-``reltol=1e-7`` (tt, high-gain mode).
+fell into a transient operating point that never finished (``model``, tt, recorded with
+ac570d0). The decks now take the kit's absolute tolerance with ``reltol=1e-6``. The device
+sweep then took a few seconds a group, and the Taylor coefficients of M1 agreed to six digits
+with those of a run at ``reltol=1e-7`` (``model``, tt, high-gain mode, same commit).
 
 A ``wrdata`` after ``op`` takes the first vector of the plot as its scale, so the operating point
 of the testbench is taken as a one-point temperature sweep, whose scale is temp-sweep. ngspice
@@ -162,11 +177,12 @@ Second-order products in the model
 
 The second-order products at 0.1 and 3.9 GHz are common mode, so the model solves them in the
 common-mode half circuit, in which each cascode gate follows its own source through Cc. Solved in
-the differential half circuit instead, the model reads 1.8 dB higher in high-gain mode and 0.5 dB
-lower in low-current mode (extracted core, tt). The Vds terms of M1 matter as much: left out, the
-figure rises by 7.7 dB in high-gain mode and falls by 2.7 dB in low-current mode. With M3 taken as
-linear the figure falls by 2.6 and 5.8 dB, so the output side's terms offset part of those of
-M1. The model therefore keeps every term of both devices up to the third order.
+the differential half circuit instead, the model read 1.8 dB higher in high-gain mode and 0.5 dB
+lower in low-current mode (``model`` with that change, tt, extracted, recorded with ac570d0). The
+Vds terms of M1 matter as much. Left out, the figure rose by 7.7 dB in high-gain mode and fell by
+2.7 dB in low-current mode, and with M3 taken as linear it fell by 2.6 and 5.8 dB (the same runs),
+so the output side's terms offset part of those of M1. The model therefore keeps every term of
+both devices up to the third order.
 
 Common-mode S-parameters
 ------------------------
@@ -174,8 +190,9 @@ Common-mode S-parameters
 The sp analysis of ngspice takes every source that has a port number, so the differential
 2-port and the single-ended 4-port cannot both load the circuit. The sparam testbench connects
 each port set through bench resistors of 1e-6 ohm when it is in use and 1e12 ohm when it is not,
-and renumbers the idle set after the active one. The 2-port figures are unchanged to within
-5.5e-8 in every S-parameter (extracted, tt). The bench now takes 34 s instead of 10 s.
+and renumbers the idle set after the active one. The 2-port figures were unchanged to within
+5.5e-8 in every S-parameter (``sparam``, tt, extracted, recorded with ac570d0). The bench then
+took 34 s instead of 10 s (same runs).
 
 Two-tone testbench
 ------------------
@@ -185,12 +202,28 @@ deck carries its largest time step as ``.csparam tmax={maxstep}``. ngspice store
 point one step after tstart, so the record starts 10 ps early to hold two whole periods of the
 100 MHz tone spacing.
 
+Layout build race
+-----------------
+
+A clean clone of 2812ce5, run by .ci/run with an empty HOME, ended SIGNOFF FAIL on
+signoff/lna.toml. Its spec group passed 34 of 34 rows, but the build of the cc_same_side fault
+stopped inside the kit's PCell library with FileNotFoundError on a preprocessed module
+(bondpad_code_pre.py) in the temporary folder. The library writes each preprocessed module into
+the process's temporary folder (``tempfile.gettempdir()``) and deletes it after loading. signoff
+builds both circuit faults at the same time, so one build could delete a module while the other
+was loading it, and CI failed by chance.
+
+Every layout build (``make layout``, the build of each fault and ``make layout-png``) now runs
+with TMPDIR set to a fresh folder that mktemp makes under build/tmp (commit c3fc9f7). .ci/run on a
+clean clone covers it, because its faults group builds both faults together.
+
 Bench times on the extracted core
 ---------------------------------
 
 Each bench was timed once on the extracted core at tt with ``signoff sim signoff/lna.toml BENCH
 --corner tt --samples 0``, on a machine that was running other simulations at the same time.
-The core has 257 devices after extraction, 168 of them RF fingers.
+The times were recorded with 115089d, and those of sparam and model with ac570d0. The core has
+257 devices after extraction, 168 of them RF fingers.
 
 .. list-table::
    :header-rows: 1
@@ -215,4 +248,5 @@ The core has 257 devices after extraction, 168 of them RF fingers.
      - 24 to 31 s
 
 The function bench runs 20 times in a sign-off (four corners and 16 mismatch samples at tt) and
-the power bench 20 times, so CI stays well within 30 minutes on 8 cores. All benches stay in CI.
+the power bench 20 times. The whole .ci/run of 6a1c128 took 13 min 55 s on a clean clone with 8
+cores, within the 30 minutes that CI aims at. All benches stay in CI.
