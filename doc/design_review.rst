@@ -1,13 +1,18 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it. Each finding
-below gives the failing case they showed, its severity, the fix taken into the plan and the
-test or run that covers it. The figures in the failing cases of R1 to R8
-are hand estimates from reading the plan, not simulated, and C1 came from a second reading of
-the plan. R9 to R14 came from a review of the first cut on transistors, with review runs on its
-schematic, and R15 to R20 from a review of the revised plan. The figures of the runs that cover
-each case stand in the README, with the run that made them.
+The plan was reviewed before any design work, with the requirements and the plan as the only
+input, and every later change of the architecture was reviewed in the same way. Each case below
+gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. The figures in the failing cases of R1 to R8 and C1 are first-order estimates from
+the plan's equations, not simulations. R9 to R14 come from a review of the first cut on
+transistors, with review runs on its schematic, and R15 to R20 from a review of the revised plan.
+R21 to R26 come from a review of the drawn and signed-off design, with review runs on the
+schematic and the extracted core, R27 to R31 from first-order estimates on the fourth revision of
+the plan, R32 from the main make target on a clean clone, and R33 from two-tone transients beyond
+the recorded ones and scratch runs of the plan's levers. A case whose fix begins with "Open" is
+not yet closed. The figures of the runs that cover each case stand in the README and the
+datasheet, with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -134,8 +139,8 @@ each case stand in the README, with the run that made them.
        settings would misread the third-order products.
      - moderate
      - The two-tone bench bounds its time step at 1 ps and runs again at 0.5 ps.
-     - ``make twotone``: IIP3 moves by at most 0.02 dB on halving the step, and the transient's
-       gain at each tone agrees with the ac bench within 0.002 dB.
+     - ``make twotone``, which fails when IIP3 moves by more than 0.5 dB on halving the step. In
+       its record committed with 0b716b3 it moved by 0.02 dB at most.
    * - R15
      - A larger replica at the density of M1 needs a proportionally larger reference current,
        more than it gives back in low-current power.
@@ -178,3 +183,141 @@ each case stand in the README, with the run that made them.
      - moderate
      - Each bench timed once on the extracted core at one corner before the CI set was fixed.
      - The bench times in the design notes.
+   * - R21
+     - The low-current mode is not more linear than high gain. On the extracted core the model's
+       IIP3 in low-current mode lies under that of high gain at three of the four corners (0.01
+       against 0.31 dBm at slow_cold, 0.12 against 0.66 dBm at slow_hot and 6.13 against
+       8.77 dBm at fast_cold, model bench in the CI run of 2812ce5). A stepped single tone on the
+       schematic at tt compresses by 1 dB at -3.4 dBm in low-current mode and at -3.9 dBm in high
+       gain. The gain step is only 2.3 to 2.9 dB, and no row sees this, because iip3_lg clears
+       -14 dBm by 14 dB.
+     - serious
+     - Open. Low-current linearity redesign, guided by the model's IM3 share of each device:
+       lower the low mode's gate swing and raise its gain step within the power limit.
+     - Own row ``iip3_step`` (model, low-current less high-gain IIP3, at least 0 dB at every
+       corner), and records of compression and two-tone IIP3 in both modes at tt and slow_cold.
+   * - R22
+     - The start-up path stacks a PMOS threshold on an NMOS gate-source voltage. With the
+       reference before the supply the pin and both M1 gates sit 0.22 to 0.24 V above their
+       settled value (0.869 against 0.631 V at tt, review run on the schematic), and when vdd
+       arrives the core draws 3.1 times its settled current at tt for about 100 ns. The startup
+       rows compare the gates with the settled supply and average the current 1 us later, so they
+       pass.
+     - serious
+     - Start-up path reworked so that the pin before the supply and the supply current after it
+       stay near their settled values in both modes.
+     - ``startup`` with the reference 1 us before and after the supply, hg high and low, at every
+       corner: own rows ``startup_peak`` (peak supply current after the supply arrives, at most
+       1.5 times settled) and ``startup_pin`` (pin before the supply, at most 50 mV above
+       settled).
+   * - R23
+     - Two layout builds at once can break each other. A clean clone of 2812ce5 ended SIGNOFF FAIL
+       on lna.toml with 34 of 34 spec rows met, because the build of the cc_same_side fault
+       stopped with FileNotFoundError on a preprocessed PCell module that the build of the other
+       fault had deleted from the shared temporary folder.
+     - serious
+     - Every layout build (``make layout``, each fault's build, ``make layout-png``) runs with
+       TMPDIR set to a fresh folder made by mktemp under build/tmp.
+     - .ci/run on a clean clone, whose faults group builds both faults together.
+   * - R24
+     - The mode pin has no defined state and the IP has no power-down. Left open, hg leaves the
+       mode undefined and the inverter can draw crowbar current. With iref removed the vcas branch
+       still draws about 30 uA (first-order estimate), and no pin turns the IP off.
+     - moderate
+     - Open. Pin states and power-down: a weak pull-down on hg (open selects low current), and an
+       enable pin with a weak pull-down that cuts the vcas branch, pulls vb to vss and gates the
+       mode logic.
+     - A testbench with hg and the enable pin open, and rows on power-down current and wake-up
+       at every corner on the extracted core.
+   * - R25
+     - The RF inputs have no ESD protection, whose capacitance belongs to the input match and
+       whose noise adds to the figure. A review run of the sparam testbench on the extracted core
+       at slow_hot, with the kit's diodevdd_2kv and diodevss_2kv and 50 fF of pad at inp and inn,
+       kept every row met (S11 -10.20 dB in low-current mode), but the noise figure with them was
+       not run.
+     - moderate
+     - Open. ESD diodes at the RF inputs, outside the drawn core, with their capacitance in the
+       match.
+     - Every row with the diodes in, the noise figure among them.
+   * - R26
+     - The drawn core's matching falls short of its plan. The input pair is interdigitated ABAB,
+       so the centroids of the two sides lie one pitch (about 3.9 um) apart, the replicas M1r and
+       M1s sit about 40 um below the RF row, and the tank-shunt PMOS sits off the axis with one
+       side on a long Metal4 run. The extracted imbalance is small (xp and xn 111.8 and 109.4 fF).
+     - minor
+     - Open. Matched redraw: common-centroid input pair, replicas and shunt switch on the axis.
+     - LVS and every row on the extracted core, and the extracted capacitances of the paired nets
+       within 1 % in the design notes.
+   * - R27
+     - Series degeneration of M1 in low-current mode detunes the input. With R and Ls in the
+       source, the term g1 R / (jwC) adds -j21 to -j36 ohm a side at 2.0 GHz and moves the input
+       resonance up by 8 to 13 %, so S11 at 1.9 GHz at tt reaches -9.6 to -6.7 dB once the real
+       part is restored to 50 ohm a side (first-order estimate).
+     - serious
+     - Open. Degeneration is no longer the preferred lever. If it is used, Cx returns on M1's
+       side of R or a switched gate-source capacitor retunes the low mode, and the model holds the
+       full source impedance. A switched shunt across the inputs is preferred.
+     - ``s11_lg`` at 1.9 and 2.1 GHz at every corner on the extracted core, and the model's input
+       resistance in both modes.
+   * - R28
+     - The degeneration's DC drop starves the low mode or M1's headroom. 1.75 mA a side through
+       16 ohm drops 28 mV that the replica does not see, so the core current falls 15 to 24 %.
+       Restoring the current takes ``vds_m1_min`` at slow_cold from 0.224 V to about 0.199 V
+       (first-order estimates).
+     - serious
+     - Open. A matching degeneration in the replica's source, shorted in high gain, or unequal
+       cascode sections that give node x back about 30 mV in low-current mode.
+     - ``vds_m1_min`` and ``current_ratio`` at every corner, in both modes.
+   * - R29
+     - The gain step was budgeted at the source, not at the pins. Gain at the pins goes as 1/Rin
+       at resonance, so raising the low mode's Rin from 63 to 74 ohm to 100 ohm costs 2.6 to
+       4.0 dB there, and with a stronger shunt as well low-current gain at slow_hot falls to 6.1
+       to 8.1 dB against the 8 dB limit (first-order estimates).
+     - serious
+     - Open. The step is budgeted at the pins from the slow_hot case, the input change sized
+       first and the tank shunt last, and the step printed at every corner.
+     - ``gain_lg`` at every corner on the extracted core, with the step printed.
+   * - R30
+     - A pin 0.1 V high still gives the inrush, and power-up in low-current mode doubles it. A
+       review run on the schematic with hg held low read a peak of 3.94 times the settled
+       low-current supply current at tt (4.25 at fast_cold), with the pin 306 mV above its
+       settled value. The startup bench tied hg high and could not see the case.
+     - serious
+     - The startup testbench runs with hg high and low, and the pin before the supply is held to
+       50 mV above its settled value.
+     - The start-up rows of R22, ``startup_peak`` and ``startup_pin``, in both modes at every
+       corner.
+   * - R31
+     - A source switch costs high gain what low-current mode gains. Under 5 ohm at 1.08 V and
+       slow_cold takes 200 to 330 um of NMOS a side and puts 0.5 to 0.8 pF on the source node,
+       so high-gain gain at the pins falls 1.2 to 2.1 dB and its noise figure rises 0.15 to
+       0.25 dB (first-order estimates).
+     - moderate
+     - Open. Any switch in the signal path is sized from its on-resistance and capacitance, both
+       carried in the high-gain budgets, and levers whose off state adds little capacitance are
+       preferred.
+     - ``gain_hg``, ``nf_hg`` and ``tilt_hg`` at every corner on the extracted core.
+   * - R32
+     - The common-mode input has almost no loss near 150 MHz. ``make`` on a clean clone of 2812ce5
+       ended in error, because ``k_cm_lg`` read -13.4 on the schematic at tt, where \|Scc11\|
+       reached 1.0009 at 0.16 GHz in low-current mode. On the extracted core \|Scc11\| was 0.9972 to
+       0.9991 over the four corners. With Rc, Cc makes each cascode look like an active inductor
+       at node x in common mode, which M1's Cgd reflects to the gate as a negative conductance. A
+       reactive common-mode termination at the input could then oscillate.
+     - serious
+     - A common-mode loss in the core, which the differential mode does not see.
+     - The common-mode rows (``k_cm_hg``, ``k_cm_lg`` above 1, ``delta_cm_hg``, ``delta_cm_lg``
+       below 1) on the schematic at tt through ``make``, which CI runs, and on the extracted core
+       at every corner, with the largest \|Scc11\| and \|Scc22\| from 0.1 to 10 GHz printed by the
+       sparam bench.
+   * - R33
+     - The model's IIP3 is not checked at fast_cold, where it errs by 1.7 dB in low-current mode.
+       A two-tone transient on the extracted core at fast_cold (-30 dBm a tone, 1 ps step) gave
+       7.82 dBm in low-current mode and 8.59 dBm in high gain, where the model printed 6.13 and
+       8.77 dBm. On the schematic the same transient gave 10.08 and 8.71 dBm.
+     - serious
+     - Open. The two-tone record moves to the extracted core at all four corners in both modes,
+       and the model is held within 1 dB of it everywhere, or mended (nonlinear capacitances, body
+       effect, extracted wiring) before ``iip3_step`` is judged on it.
+     - ``make twotone`` on the extracted core at the four corners in both modes beside the model,
+       and ``iip3_step`` at every corner.
