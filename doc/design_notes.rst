@@ -89,12 +89,11 @@ core's gate capacitance was in.
 vcas headroom
 -------------
 
-The cascode at 70 uA/um needs about 1.04 V on its gate at slow_cold for M1 to keep 0.25 V
-(first-order estimate). A first vcas branch with a 6 square rppd from vdd into a diode over a
+The cascode at 70 uA/um needs its gate close to vdd at slow_cold for M1 to keep its
+drain-source voltage. A first vcas branch with a 6 square rppd from vdd into a diode over a
 triode device gave 0.96 V and 0.176 V across M1 (scratch operating-point run, slow_cold,
-schematic, recorded with aac0aeb). The branch was stiffened (3 squares, a
-0.5 um diode over a 4 um long triode device), which puts vcas a few tens of millivolts under vdd
-at every corner. At fast_cold the replica cascode then sits near triode, which the mirror
+schematic, recorded with aac0aeb). The branch was stiffened (3 squares, a 0.5 um diode over a
+4 um long triode device), which puts vcas a few tens of millivolts under vdd at every corner. At fast_cold the replica cascode then sits near triode, which the mirror
 tolerates because M1r stays saturated with its drain near its gate.
 
 Transient stall at fast_cold
