@@ -76,6 +76,10 @@ def measure(parser, argv):
         k_cm, delta_cm = stability(mixed[:, 2:, 2:], frequency, f"{table.path}: |Scc12 Scc21|", terms[:, 2:, 2:])
         k_dd, _ = stability(mixed[:, :2, :2], frequency, f"{table.path}: |Sdd12 Sdd21|", terms[:, :2, :2])
 
+        # common-mode reflections, above 1 where a port has negative resistance
+        scc11 = np.abs(mixed[:, 2, 2])
+        scc22 = np.abs(mixed[:, 3, 3])
+
         figures += [
             (f"s11_{mode}_db", s11_db),
             (f"k_min_{mode}", np.min(k)),
@@ -83,6 +87,8 @@ def measure(parser, argv):
             (f"k_cm_min_{mode}", np.min(k_cm)),
             (f"delta_cm_max_{mode}", np.max(delta_cm)),
             (f"k_dd_min_{mode}", np.min(k_dd)),
+            (f"scc11_max_{mode}", np.max(scc11)),
+            (f"scc22_max_{mode}", np.max(scc22)),
         ]
     return figures
 

@@ -56,7 +56,9 @@ def test_pads_from_ngspice(tmp_path, run_ngspice, run_measure):
     # lg pad: S11 = 1/13, S22 = -1/13, S21 = S12 = 8/13, Delta = -5/13, K = 3/2
     assert list(figures) == [
         "s11_hg_db", "k_min_hg", "delta_max_hg", "k_cm_min_hg", "delta_cm_max_hg", "k_dd_min_hg",
-        "s11_lg_db", "k_min_lg", "delta_max_lg", "k_cm_min_lg", "delta_cm_max_lg", "k_dd_min_lg"]
+        "scc11_max_hg", "scc22_max_hg",
+        "s11_lg_db", "k_min_lg", "delta_max_lg", "k_cm_min_lg", "delta_cm_max_lg", "k_dd_min_lg",
+        "scc11_max_lg", "scc22_max_lg"]
     assert figures["s11_hg_db"] == pytest.approx(-13.9794, abs=1e-3)
     assert figures["k_min_hg"] == pytest.approx(3.0, abs=1e-4)
     assert figures["delta_max_hg"] == pytest.approx(0.2, abs=1e-5)
@@ -73,6 +75,10 @@ def test_pads_from_ngspice(tmp_path, run_ngspice, run_measure):
     assert figures["k_cm_min_lg"] == pytest.approx(1.25, abs=1e-4)
     assert figures["delta_cm_max_lg"] == pytest.approx(11 / 23, abs=1e-5)
     assert figures["k_dd_min_lg"] == pytest.approx(2.0, abs=1e-4)
+    assert figures["scc11_max_hg"] == pytest.approx(1 / 21, abs=1e-5)
+    assert figures["scc22_max_hg"] == pytest.approx(1 / 7, abs=1e-5)
+    assert figures["scc11_max_lg"] == pytest.approx(3 / 23, abs=1e-5)
+    assert figures["scc22_max_lg"] == pytest.approx(1 / 23, abs=1e-5)
 
 
 PAD_DIFFERENTIAL = [[0, 1 / 2], [1 / 2, -1 / 4]]
@@ -260,6 +266,34 @@ def test_mixed_mode_k_and_delta_worst_at_either_end(tmp_path, write_wrdata, run_
     assert figures["k_min_hg"] == pytest.approx(2.0952, abs=1e-6)
 
 
+@pytest.mark.parametrize("peak_first", [True, False])
+def test_common_mode_reflections_worst_at_either_end(tmp_path, write_wrdata, run_measure, peak_first):
+    frequency = np.concatenate([[0.05e9], FREQUENCY, [12e9]])
+    common = np.tile(np.array(COMMON, dtype=complex), (len(frequency), 1, 1))
+
+    # outside the span each reflection is larger still
+    common[0] = [[1.2, 0.5], [0.5, 0.3]]
+    common[-1] = [[0.3, 0.5], [0.5, 1.2]]
+
+    # inside: |Scc11| = 1.0009 at one end, in quadrature so that a real part taken for the magnitude
+    # fails, and |Scc22| = 0.61 at the other
+    first, last = (1, -2) if peak_first else (-2, 1)
+    common[first, 0, 0] = 1.0009j
+    common[last, 1, 1] = -0.61
+    write_mode(write_wrdata, tmp_path, "hg", fourport=False)
+    write_fourport(write_wrdata, tmp_path, "hg", frequency, DIFFERENTIAL, common)
+
+    # lg: unequal reflections that neither mode's differential entries share
+    write_mode(write_wrdata, tmp_path, "lg", fourport=False)
+    write_fourport(write_wrdata, tmp_path, "lg", common=[[0.35 - 0.05j, 0.5], [0.5, 0.15j]])
+    figures = run_measure("sparam", tmp_path).figures
+
+    assert figures["scc11_max_hg"] == pytest.approx(1.0009, abs=1e-6)
+    assert figures["scc22_max_hg"] == pytest.approx(0.61, abs=1e-6)
+    assert figures["scc11_max_lg"] == pytest.approx(0.353553, abs=1e-6)
+    assert figures["scc22_max_lg"] == pytest.approx(0.15, abs=1e-6)
+
+
 @pytest.mark.parametrize("mode", ["hg", "lg"])
 def test_missing_fourport_file_fails(tmp_path, write_wrdata, run_measure, mode):
     for each in ("hg", "lg"):
@@ -274,11 +308,12 @@ def test_garbled_fourport_line_fails(tmp_path, write_wrdata, run_measure, garble
     assert "sparam4_hg.data:61" in run_measure("sparam", tmp_path).reason
 
 
-def test_missing_fourport_vector_fails(tmp_path, write_wrdata, run_measure):
+@pytest.mark.parametrize("vector", ["s_4_3", "s_3_3", "s_4_4"])
+def test_missing_fourport_vector_fails(tmp_path, write_wrdata, run_measure, vector):
     write_mode(write_wrdata, tmp_path, "hg")
     write_mode(write_wrdata, tmp_path, "lg", fourport=False)
-    write_fourport(write_wrdata, tmp_path, "lg", drop=("s_4_3",))
-    assert "s_4_3" in run_measure("sparam", tmp_path).reason
+    write_fourport(write_wrdata, tmp_path, "lg", drop=(vector,))
+    assert vector in run_measure("sparam", tmp_path).reason
 
 
 def test_fourport_band_not_covered_fails(tmp_path, write_wrdata, run_measure):

@@ -11,7 +11,7 @@ The run folder is the optional first argument and defaults to $SIGNOFF_DIR. The 
 | Command | File | Vectors | Figures |
 |---|---|---|---|
 | measure.ac | ac_hg.data, ac_lg.data | frequency; vin, vout complex | gain_M_db, tilt_M_db, peak_M_ghz for M in hg, lg |
-| measure.sparam | sparam_hg.data, sparam_lg.data, sparam4_hg.data, sparam4_lg.data | frequency; s_1_1, s_2_1, s_1_2, s_2_2 complex in sparam_M, s_i_j for i, j from 1 to 4 complex in sparam4_M | s11_M_db, k_min_M, delta_max_M, k_cm_min_M, delta_cm_max_M, k_dd_min_M for M in hg, lg |
+| measure.sparam | sparam_hg.data, sparam_lg.data, sparam4_hg.data, sparam4_lg.data | frequency; s_1_1, s_2_1, s_1_2, s_2_2 complex in sparam_M, s_i_j for i, j from 1 to 4 complex in sparam4_M | s11_M_db, k_min_M, delta_max_M, k_cm_min_M, delta_cm_max_M, k_dd_min_M, scc11_max_M, scc22_max_M for M in hg, lg |
 | measure.noise | noise.data | frequency; inoise_spectrum (V/sqrt(Hz)) | nf_hg_db, or the name given by --name |
 | measure.function | function.data | time; vin, vout, outp, outn, hg, gate | gain_w1_db, gain_w2_db, ..., margin_db, swing_max_v |
 | measure.power | power.data | time; vdd, ivdd, iref, hg, gate, vdsp, vdsn, vpin | power_hg_mw, power_lg_mw, current_ratio, vds_m1_min_v, core_per_iref_hg, core_per_iref_lg, iref_headroom_v |
@@ -46,7 +46,7 @@ sparam4_M.data comes from the same testbench with the baluns cut off and a 50 oh
 | 3 | outp |
 | 4 | outn |
 
-The single-ended matrix S is converted to mixed mode as Smm = M S M^-1 (Bockelman and Eisenstadt), where the rows of M are (1, -1, 0, 0), (0, 0, 1, -1), (1, 1, 0, 0) and (0, 0, 1, 1), each divided by √2. Smm then holds Sdd, Sdc, Scd and Scc as 2 by 2 blocks, input before output, with references of 100 ohm differential and 25 ohm common mode. k_cm_min_M is the least K and delta_cm_max_M the largest |Delta| of Scc from 0.1 to 10 GHz, by the formulas above. k_dd_min_M is the least K of Sdd over the same span and is given for information, as a check on the 2-port run. It can differ from k_min_M only through mode conversion, because the baluns short the common mode while the single-ended ports terminate it in 25 ohm. A mixed-mode transmission (Scc12, Scc21, Sdd12 or Sdd21) is taken as zero when it is below 1e-6 of the sum of the magnitudes of the single-ended entries that form it, because only the rounding of the file is then left of it.
+The single-ended matrix S is converted to mixed mode as Smm = M S M^-1 (Bockelman and Eisenstadt), where the rows of M are (1, -1, 0, 0), (0, 0, 1, -1), (1, 1, 0, 0) and (0, 0, 1, 1), each divided by √2. Smm then holds Sdd, Sdc, Scd and Scc as 2 by 2 blocks, input before output, with references of 100 ohm differential and 25 ohm common mode. k_cm_min_M is the least K and delta_cm_max_M the largest |Delta| of Scc from 0.1 to 10 GHz, by the formulas above. scc11_max_M and scc22_max_M are the largest |Scc11| and |Scc22| over the same span. A value above 1 means that the common-mode port has a negative resistance there, which K can hide while |Scc12 Scc21| is small. k_dd_min_M is the least K of Sdd over the same span and is given for information, as a check on the 2-port run. It can differ from k_min_M only through mode conversion, because the baluns short the common mode while the single-ended ports terminate it in 25 ohm. A mixed-mode transmission (Scc12, Scc21, Sdd12 or Sdd21) is taken as zero when it is below 1e-6 of the sum of the magnitudes of the single-ended entries that form it, because only the rounding of the file is then left of it.
 
 The noise figure is 10 log10(v^2 / (4 k T0 R)) with T0 = 290 K, where v is inoise_spectrum interpolated linearly at --at and R is --source-ohms. The input source's own resistor must therefore be at 290 K and be the only source resistance.
 
