@@ -19,8 +19,22 @@ xccbp gbn xp cap_cmim w=18u l=18u
 xccbn gbp xn cap_cmim w=18u l=18u
 
 * gate bias, high against the coupling capacitors at 2 GHz
-xrcap vcas gap vss rppd w=0.5u l=19u
-xrcan vcas gan vss rppd w=0.5u l=19u
-xrcbp vcasb gbp vss rppd w=0.5u l=19u
-xrcbn vcasb gbn vss rppd w=0.5u l=19u
+xrcap vca gap vss rppd w=0.5u l=19u
+xrcan vca gan vss rppd w=0.5u l=19u
+xrcbp vcb gbp vss rppd w=0.5u l=19u
+xrcbn vcb gbn vss rppd w=0.5u l=19u
+
+* common-mode isolation of the gate bias. the taps vca and vcb are differential virtual grounds,
+* so only the common mode sees these 40 kohm. tied straight to the vcas reservoir, the gates follow
+* node x through cc in common mode and make m3 an inductor there, which m1's cgd turns into a
+* negative input resistance near 150 MHz. four segments of the rc size, two a side, take the
+* common-mode input reflection most of the way to that of gates held at ac ground
+xrtap1 vcas tap vss rppd w=0.5u l=19u
+xrtap2 tap mida vss rppd w=0.5u l=19u
+xrtan2 mida tan vss rppd w=0.5u l=19u
+xrtan1 tan vca vss rppd w=0.5u l=19u
+xrtbp1 vcasb tbp vss rppd w=0.5u l=19u
+xrtbp2 tbp midb vss rppd w=0.5u l=19u
+xrtbn2 midb tbn vss rppd w=0.5u l=19u
+xrtbn1 tbn vcb vss rppd w=0.5u l=19u
 .ends cascode_pair
