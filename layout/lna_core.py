@@ -486,6 +486,21 @@ def cascode_pair(drawing, pair):
             drawing.box("metal2", target - 0.3, ly, target + 0.3, gy + 0.3)
             drawing.cuts(0, target - 0.3, gy - 0.3, target + 0.3, gy + 0.3)
     nets["cap_top"] = base - 0.6 + outline
+
+    # bias isolation beyond the b caps: for each section a pair of rc-sized segments a side, joined
+    # at their lower ends, the inner one of each pair to a line across the axis
+    column = edge + 10.0 + 2 * outline + 4.3
+    nets["tap_x"], nets["tap_top"] = {}, {}
+    for side, sign in (("p", -1), ("n", 1)):
+        for index, section in enumerate("ab"):
+            ends = []
+            for step, place in enumerate(("inner", "outer")):
+                x = sign * (column + 1.5 * (2 * index + step))
+                segment = rppd(drawing, x, gate_y["a"], sizes["rc"])
+                ends.append(segment.ends)
+                nets["tap_x"][side + section + place] = x
+                nets["tap_top"][side + section + place] = segment.ends[1]
+            drawing.hwire("metal1", ends[0][0].center().x, ends[1][0].center().x, ends[0][0].center().y, 0.3)
     return nets
 
 
@@ -632,16 +647,32 @@ def build(path):
     spine = edge + 6.0
     drawing.hwire("metal4", -spine - 0.3, -0.6, out_y["p"], 1.2)
     drawing.hwire("metal4", 0.6, spine + 0.3, out_y["n"], 1.2)
-    vcas_y = cascode["cap_top"] + 1.0
-    vcasb_y = vcas_y + 1.2
+    # the gate resistors hang from the taps vca and vcb, which the isolation segments join to vcas
+    # and vcasb: the outer segments on the p side to the bias lines, on the n side to the taps
+    vca_y = cascode["cap_top"] + 1.0
+    tap_y = {"a": vca_y, "b": vca_y + 1.2}
+    middle_y = {"a": vca_y + 2.4, "b": vca_y + 3.6}
+    bias_y = {"a": vca_y + 4.8, "b": vca_y + 6.0}
     for key, pad in cascode["rc_top"].items():
-        ty = vcas_y if key[1] == "a" else vcasb_y
+        ty = tap_y[key[1]]
         x = pad.center().x
         drawing.box("metal1", x - 0.3, pad.bottom, x + 0.3, ty + 0.3)
         drawing.cuts(0, x - 0.3, ty - 0.3, x + 0.3, ty + 0.3)
-    for section, ty in (("a", vcas_y), ("b", vcasb_y)):
+    for key, pad in cascode["tap_top"].items():
+        side, section, place = key[0], key[1], key[2:]
+        ty = middle_y[section] if place == "inner" else bias_y[section] if side == "p" else tap_y[section]
+        x = cascode["tap_x"][key]
+        drawing.box("metal1", x - 0.3, pad.bottom, x + 0.3, ty + 0.3)
+        drawing.cuts(0, x - 0.3, ty - 0.3, x + 0.3, ty + 0.3)
+    riser = {"a": -0.5, "b": -7.5}
+    for section in "ab":
         reach = max(abs(pad.center().x) for key, pad in cascode["rc_top"].items() if key[1] == section)
-        drawing.hwire("metal2", -reach - 0.3, reach + 0.3, ty, 0.6)
+        outer = cascode["tap_x"]["n" + section + "outer"]
+        drawing.hwire("metal2", -reach - 0.3, outer + 0.3, tap_y[section], 0.6)
+        inner = cascode["tap_x"]["n" + section + "inner"]
+        drawing.hwire("metal2", -inner - 0.3, inner + 0.3, middle_y[section], 0.6)
+        drawing.hwire("metal2", -outer - 0.3, riser[section] + 0.3, bias_y[section], 0.6)
+    vcas_y, vcasb_y = bias_y["a"], bias_y["b"]
 
     # output spines: load top, shunt bottom, tank capacitor
     tank_y = vcasb_y + 2.6
