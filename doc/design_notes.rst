@@ -216,6 +216,33 @@ Every layout build (``make layout``, the build of each fault and ``make layout-p
 with TMPDIR set to a fresh folder that mktemp makes under build/tmp (commit c3fc9f7). .ci/run on a
 clean clone covers it, because its faults group builds both faults together.
 
+Common-mode input near 150 MHz
+------------------------------
+
+``make`` on a clean clone of 2812ce5 ended in error, because the common-mode input reflection
+exceeded 1 near 0.15 GHz. \|Scc11\| reached 1.0009 at tt and 1.0025 at fast_cold in low-current
+mode (``sparam``, schematic), so the common-mode input resistance was negative there. The gate
+resistors Rc were tied straight to vcas, which its reservoir holds at AC ground. In common mode
+each cascode gate then follows node x through Cc, and M3 looks like an inductor of about
+Rc Cc/gm3 at node x. Probes on the schematic at tt and 150 MHz read 114 + 44j ohm at node x in
+common mode in high gain and 202 + 77j ohm in low-current mode, against 22 and 43 ohm
+differentially. The gain from gate to node x, -3.8 - 1.4j and -4.3 - 1.7j, lags in phase, and
+M1's Cgd turns that lag into a negative conductance at the gate. The common-mode input resistance
+at a pin was +5 ohm in high gain and -14 ohm in low-current mode. Halving or quartering Rc only
+moved the frequency up.
+
+The gate resistors of each section now hang from a tap (vca, vcb) that reaches vcas or vcasb
+through 40 kohm, four rppd segments of the Rc size. The taps are differential virtual grounds,
+so the differential mode does not see the 40 kohm. In common mode the gates float on their
+capacitances and M3 becomes a resistance at node x (150 + 7j ohm in high gain, 269 + 5j ohm in
+low-current mode, gate to node x -5.1 - 0.1j and -5.9 - 0.0j, same probes). With the fix the
+largest \|Scc11\| on the schematic is 0.9950 to 0.9956 over the four corners, against 0.9926
+to 0.9936 with the cascode gates held at AC ground in a scratch deck, which is the floor that the
+input network sets (``sparam``, schematic, branch commit 8700678). No differential figure on
+the schematic moved at its printed digits. The model still takes the taps as AC ground, so its
+common-mode half circuit leaves out the 40 kohm, and its low-current IIP3 now lies 0.43 dB above
+the schematic's two-tone transient at tt instead of 0.23 dB (``make twotone`` settings, 1 ps).
+
 Bench times on the extracted core
 ---------------------------------
 

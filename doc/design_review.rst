@@ -305,11 +305,14 @@ datasheet, with the run that made them.
        at node x in common mode, which M1's Cgd reflects to the gate as a negative conductance. A
        reactive common-mode termination at the input could then oscillate.
      - serious
-     - A common-mode loss in the core, which the differential mode does not see.
+     - The cascode gate resistors of each section hang from a tap that reaches vcas or vcasb
+       through 40 kohm. The tap is a differential virtual ground, so only the common mode sees
+       the resistor, and in common mode the cascode gates float and M3 is no longer inductive.
      - The common-mode rows (``k_cm_hg``, ``k_cm_lg`` above 1, ``delta_cm_hg``, ``delta_cm_lg``
        below 1) on the schematic at tt through ``make``, which CI runs, and on the extracted core
        at every corner, with the largest \|Scc11\| and \|Scc22\| from 0.1 to 10 GHz printed by the
-       sparam bench.
+       sparam bench and held by own rows (``scc11_hg``, ``scc11_lg``, ``scc22_hg``, ``scc22_lg``,
+       at most 1).
    * - R33
      - The model's IIP3 is not checked at fast_cold, where it errs by 1.7 dB in low-current mode.
        A two-tone transient on the extracted core at fast_cold (-30 dBm a tone, 1 ps step) gave
