@@ -1,28 +1,51 @@
-* lna start-up with the reference before and after the supply, and mode changes
+* lna start-up with the reference before and after the supply in both modes, and mode changes
 .include fixture.spice
 .include ../circuit/lna.spice
 
 * early: reference supply at 0.5 us, lna supply at 1.5 us
 vrefearly refsupplyearly 0 pwl(0 0 0.5u 0 0.6u {vdd})
 vsupplyearly supplyearly 0 pwl(0 0 1.5u 0 1.6u {vdd})
-vpinearly supplyearly vddearly 0
-xreferenceearly refsupplyearly irefearly reference
-rsourceearly singleearly 0 100
-xbalunearly singleearly inpearly innearly 0 balun
-xdutearly inpearly innearly outpearly outnearly vddearly irefearly vddearly 0 lna
-cloadpearly outpearly 0 150f
-cloadnearly outnearly 0 150f
 
 * late: lna supply at 0.5 us, reference supply at 1.5 us
 vreflate refsupplylate 0 pwl(0 0 1.5u 0 1.6u {vdd})
 vsupplylate supplylate 0 pwl(0 0 0.5u 0 0.6u {vdd})
-vpinlate supplylate vddlate 0
-xreferencelate refsupplylate ireflate reference
-rsourcelate singlelate 0 100
-xbalunlate singlelate inplate innlate 0 balun
-xdutlate inplate innlate outplate outnlate vddlate ireflate vddlate 0 lna
-cloadplate outplate 0 150f
-cloadnlate outnlate 0 150f
+
+* each order in high gain (inverter input at vss) and low current (inverter input at the supply)
+vpinearlyhg supplyearly vddearlyhg 0
+xreferenceearlyhg refsupplyearly irefearlyhg reference
+xdriveearlyhg hgearlyhg 0 supplyearly 0 sg13g2_inv_1
+rsourceearlyhg singleearlyhg 0 100
+xbalunearlyhg singleearlyhg inpearlyhg innearlyhg 0 balun
+xdutearlyhg inpearlyhg innearlyhg outpearlyhg outnearlyhg hgearlyhg irefearlyhg vddearlyhg 0 lna
+cloadpearlyhg outpearlyhg 0 150f
+cloadnearlyhg outnearlyhg 0 150f
+
+vpinearlylg supplyearly vddearlylg 0
+xreferenceearlylg refsupplyearly irefearlylg reference
+xdriveearlylg hgearlylg supplyearly supplyearly 0 sg13g2_inv_1
+rsourceearlylg singleearlylg 0 100
+xbalunearlylg singleearlylg inpearlylg innearlylg 0 balun
+xdutearlylg inpearlylg innearlylg outpearlylg outnearlylg hgearlylg irefearlylg vddearlylg 0 lna
+cloadpearlylg outpearlylg 0 150f
+cloadnearlylg outnearlylg 0 150f
+
+vpinlatehg supplylate vddlatehg 0
+xreferencelatehg refsupplylate ireflatehg reference
+xdrivelatehg hglatehg 0 supplylate 0 sg13g2_inv_1
+rsourcelatehg singlelatehg 0 100
+xbalunlatehg singlelatehg inplatehg innlatehg 0 balun
+xdutlatehg inplatehg innlatehg outplatehg outnlatehg hglatehg ireflatehg vddlatehg 0 lna
+cloadplatehg outplatehg 0 150f
+cloadnlatehg outnlatehg 0 150f
+
+vpinlatelg supplylate vddlatelg 0
+xreferencelatelg refsupplylate ireflatelg reference
+xdrivelatelg hglatelg supplylate supplylate 0 sg13g2_inv_1
+rsourcelatelg singlelatelg 0 100
+xbalunlatelg singlelatelg inplatelg innlatelg 0 balun
+xdutlatelg inplatelg innlatelg outplatelg outnlatelg hglatelg ireflatelg vddlatelg 0 lna
+cloadplatelg outplatelg 0 150f
+cloadnlatelg outnlatelg 0 150f
 
 * mode: supply and reference up together, hg rises at 2 us and falls at 4 us
 vsupplymode supplymode 0 pwl(0 0 0.1u 0 0.2u {vdd})
@@ -43,18 +66,28 @@ vgate gate 0 pwl(0 0 2.6u 0 2.6001u 1 2.7u 1 2.7001u 0 5.9u 0 5.9001u 2 6u 2)
 set wr_singlescale
 set wr_vecnames
 tran 1n 6u
-let vdd_early = v(vddearly)
-let gp_early = v(xdutearly.xcore.g1p)
-let gn_early = v(xdutearly.xcore.g1n)
-let iref_early = v(irefearly)
-let ivdd_early = i(vpinearly)
-let vdd_late = v(vddlate)
-let gp_late = v(xdutlate.xcore.g1p)
-let gn_late = v(xdutlate.xcore.g1n)
-let iref_late = v(ireflate)
-let ivdd_late = i(vpinlate)
 let gate = v(gate)
-wrdata startup.data gate vdd_early gp_early gn_early iref_early ivdd_early vdd_late gp_late gn_late iref_late ivdd_late
+let vdd_early_hg = v(vddearlyhg)
+let gp_early_hg = v(xdutearlyhg.xcore.g1p)
+let gn_early_hg = v(xdutearlyhg.xcore.g1n)
+let iref_early_hg = v(irefearlyhg)
+let ivdd_early_hg = i(vpinearlyhg)
+let vdd_early_lg = v(vddearlylg)
+let gp_early_lg = v(xdutearlylg.xcore.g1p)
+let gn_early_lg = v(xdutearlylg.xcore.g1n)
+let iref_early_lg = v(irefearlylg)
+let ivdd_early_lg = i(vpinearlylg)
+let vdd_late_hg = v(vddlatehg)
+let gp_late_hg = v(xdutlatehg.xcore.g1p)
+let gn_late_hg = v(xdutlatehg.xcore.g1n)
+let iref_late_hg = v(ireflatehg)
+let ivdd_late_hg = i(vpinlatehg)
+let vdd_late_lg = v(vddlatelg)
+let gp_late_lg = v(xdutlatelg.xcore.g1p)
+let gn_late_lg = v(xdutlatelg.xcore.g1n)
+let iref_late_lg = v(ireflatelg)
+let ivdd_late_lg = i(vpinlatelg)
+wrdata startup.data gate vdd_early_hg gp_early_hg gn_early_hg iref_early_hg ivdd_early_hg vdd_early_lg gp_early_lg gn_early_lg iref_early_lg ivdd_early_lg vdd_late_hg gp_late_hg gn_late_hg iref_late_hg ivdd_late_hg vdd_late_lg gp_late_lg gn_late_lg iref_late_lg ivdd_late_lg
 let hg = v(hgmode)
 let ivdd = i(vpinmode)
 wrdata mode.data hg ivdd

@@ -7,6 +7,12 @@ from measure.common import MeasureError, main, read_table, run_folder, time_mean
 KINDS = ("vdd", "gp", "gn", "iref", "ivdd")
 CASE_VECTOR = re.compile(rf"({'|'.join(KINDS)})_(.+)")
 
+# the supply arrives when it first reaches this share of its settled value
+ARRIVAL = 0.05
+
+# a current peak of 10 ns must hold several samples
+LARGEST_STEP = 2.5e-9
+
 
 def single_window(table, gate, low, high, name):
     # a window's kind is its gate level at the middle, so a sample on the edge joins its window
@@ -16,11 +22,23 @@ def single_window(table, gate, low, high, name):
     return found[0]
 
 
+def arrival(table, case, vdd, rail):
+    if rail <= 0:
+        raise MeasureError(f"{table.path}: case {case} has a settled supply of {rail:.6g} V")
+    index = int(np.argmax(vdd >= ARRIVAL * rail))
+    if index == 0:
+        raise MeasureError(f"{table.path}: case {case} has its supply up from the first sample")
+    return index
+
+
 def measure(parser, argv):
     folder = run_folder(parser.parse_args(argv))
 
     table = read_table(folder, "startup.data", "time")
     time = table.scale
+    step = float(np.max(np.diff(time))) if len(time) > 1 else np.inf
+    if step > LARGEST_STEP:
+        raise MeasureError(f"{table.path}: time step of {step:.6g} s, more than {LARGEST_STEP:g} s")
     gate = table.real("gate")
     check = single_window(table, gate, 0.5, 1.5, "check")
     final = single_window(table, gate, 1.5, np.inf, "final")
@@ -36,6 +54,8 @@ def measure(parser, argv):
 
     overshoot = 0.0
     settle_error = 0.0
+    peaks = {}
+    pins = {}
     for case in cases:
         vdd, gp, gn, iref, ivdd = (table.real(f"{kind}_{case}") for kind in KINDS)
         rail = time_mean(time[final], vdd[final])
@@ -47,7 +67,23 @@ def measure(parser, argv):
         early = time_mean(time[check], ivdd[check])
         settle_error = max(settle_error, abs(early - settled) / settled)
 
-    return [("overshoot_mv", 1e3 * overshoot), ("settle_error_pct", 100 * settle_error)]
+        # peak after the supply arrives, pin before it
+        pin = time_mean(time[final], iref[final])
+        if pin <= 0:
+            raise MeasureError(f"{table.path}: case {case} has its pin at {pin:.6g} V in the final window")
+        start = arrival(table, case, vdd, rail)
+        peaks[case] = float(np.max(ivdd[start:])) / settled
+        pins[case] = float(np.max(iref[:start])) - pin
+
+    figures = [
+        ("overshoot_mv", 1e3 * overshoot),
+        ("settle_error_pct", 100 * settle_error),
+        ("peak_ratio", max(peaks.values())),
+        ("pin_rise_mv", 1e3 * max(0.0, max(pins.values()))),
+    ]
+    for case in cases:
+        figures += [(f"peak_ratio_{case}", peaks[case]), (f"pin_rise_{case}_mv", 1e3 * pins[case])]
+    return figures
 
 
 if __name__ == "__main__":

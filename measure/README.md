@@ -15,7 +15,7 @@ The run folder is the optional first argument and defaults to $SIGNOFF_DIR. The 
 | measure.noise | noise.data | frequency; inoise_spectrum (V/sqrt(Hz)) | nf_hg_db, or the name given by --name |
 | measure.function | function.data | time; vin, vout, outp, outn, hg, gate | gain_w1_db, gain_w2_db, ..., margin_db, swing_max_v |
 | measure.power | power.data | time; vdd, ivdd, iref, hg, gate, vdsp, vdsn, vpin | power_hg_mw, power_lg_mw, current_ratio, vds_m1_min_v, core_per_iref_hg, core_per_iref_lg, iref_headroom_v |
-| measure.startup | startup.data | time; gate, and vdd_C, gp_C, gn_C, iref_C, ivdd_C for each case C | overshoot_mv, settle_error_pct |
+| measure.startup | startup.data | time; gate, and vdd_C, gp_C, gn_C, iref_C, ivdd_C for each case C | overshoot_mv, settle_error_pct, peak_ratio, pin_rise_mv, peak_ratio_C, pin_rise_C_mv |
 | measure.modechange | mode.data | time; hg, ivdd | mode_overshoot_pct, mode_settle_error_pct, overshoot_rise_pct, settle_rise_pct, overshoot_fall_pct, settle_fall_pct |
 | measure.twotone | twotone.data | time; emf, vin, vout | fund_low_v, fund_high_v, im3_low_v, im3_high_v, p_tone_low_dbm, p_tone_high_dbm, iip3_low_dbm, iip3_high_dbm, iip3_dbm, gain_low_db, gain_high_db |
 | measure.touchstone | sparam_hg.data, sparam_lg.data | frequency; s_1_1, s_2_1, s_1_2, s_2_2 complex | none, writes lna_hg.s2p and lna_lg.s2p |
@@ -54,7 +54,9 @@ In function.data, vin and vout are resampled in each window onto a uniform grid 
 
 In power.data, the means of vdd (ivdd + iref), ivdd + iref, ivdd and iref are taken over each window. power_M_mw is the largest power over the windows of mode M. current_ratio divides the largest low-current draw by the least high-gain draw, which is its worst pairing. core_per_iref_M is mean ivdd over mean iref, halved, and the largest over the mode's windows. vds_m1_min_v is the least sample of vdsp or vdsn inside any window. iref_headroom_v is the least sample of vdd - vpin inside any window of either mode, where vpin is the voltage of the iref pin. Currents are positive into the amplifier.
 
-In startup.data, the cases are found from the suffixes of the vectors named vdd_, gp_, gn_, iref_ and ivdd_ (early and late, for example). overshoot_mv is the largest value of max(gp_C, gn_C, iref_C) over the whole run, less the settled supply (the mean of vdd_C in the final window), over every case. It reads 0 when that is never positive, so a bias that exists while the supply is still low counts only where it rises above the settled rail. settle_error_pct is the largest over the cases of |mean ivdd_C in the check window - mean ivdd_C in the final window| / mean ivdd_C in the final window.
+In startup.data, the cases are found from the suffixes of the vectors named vdd_, gp_, gn_, iref_ and ivdd_ (early_hg, early_lg, late_hg and late_lg in the startup testbench, where early has the reference up 1 us before the supply, late 1 us after it, and hg or lg is the mode held from power-up). overshoot_mv is the largest value of max(gp_C, gn_C, iref_C) over the whole run, less the settled supply (the mean of vdd_C in the final window), over every case. It reads 0 when that is never positive, so a bias that exists while the supply is still low counts only where it rises above the settled rail. settle_error_pct is the largest over the cases of |mean ivdd_C in the check window - mean ivdd_C in the final window| / mean ivdd_C in the final window.
+
+The supply of case C arrives at the first sample at which vdd_C reaches 5 % of its settled value. peak_ratio_C is the largest sample of ivdd_C from that sample to the end of the run over the mean of ivdd_C in the final window, and peak_ratio is the largest over the cases. pin_rise_C_mv is the largest sample of iref_C before the supply arrives, less the mean of iref_C in the final window, and pin_rise_mv is the largest over the cases, or 0 when every case stays at or below its settled pin. The per-case figures are given for information. A case whose reference comes after the supply has its pin near 0 V before the supply, so its pin_rise_C_mv is negative. The largest time step in the file must be at most 2.5 ns, so that a current peak of 10 ns holds several samples.
 
 In mode.data, an edge is a crossing of hg through half of its largest value, and it rises or falls with hg. Each edge is judged up to the next edge, or up to the end of the file for the last one. The settled current after an edge is the time-weighted mean of ivdd over the last 0.2 us of that span, and the settled current before the first edge is the mean over the 0.2 us before it. The current steps up or down as these two settled currents do, whatever the direction of hg. The overshoot is the largest excursion of ivdd beyond the new settled current in the direction of the step, from the edge to the start of the settled span, in percent of the new settled current. It reads 0 when ivdd never passes the new current, so the old current that lingers after the edge is not counted. The settling error is the largest |ivdd - settled| / settled from --settle after the edge to the start of the settled span, in percent. mode_overshoot_pct and mode_settle_error_pct are the worst over every edge. overshoot_rise_pct and settle_rise_pct are the worst over the rising edges of hg, overshoot_fall_pct and settle_fall_pct over the falling ones, and all four are given for information. Ends of a span that fall between samples are interpolated linearly.
 
@@ -119,7 +121,7 @@ The commands add these failures of their own.
 | measure.noise | --at lies outside the data, or --source-ohms is not positive |
 | measure.function | there is no window, a mode named in --limit has no window, a window's mode has no limit, or a window holds fewer than 10 periods |
 | measure.power | either mode has no window, or a window's mean ivdd or iref is not positive |
-| measure.startup | the check or final window is missing or appears more than once, no case is found, a case lacks one of its five vectors, or a case's final mean ivdd is not positive |
+| measure.startup | the check or final window is missing or appears more than once, no case is found, a case lacks one of its five vectors, a case's final mean vdd, ivdd or iref is not positive, a case's supply is at 5 % of its settled value from the first sample, or a time step is longer than 2.5 ns |
 | measure.modechange | hg has no rising or no falling edge, less than 0.2 us of data comes before the first edge, an edge leaves less than --settle + 0.2 us before the next edge or the end, a settled current is not positive, or the settled current does not change at an edge |
 | measure.twotone | --tones does not hold two distinct positive frequencies, 2F1 - F2 is not above 0 Hz, --source-ohms is not positive, the data are shorter than one period of the tone spacing, or emf, vin or vout is zero at a frequency where it is measured |
 | measure.touchstone | FOLDER or OUTDIR is not given, either mode's file is missing, or the frequency repeats |
