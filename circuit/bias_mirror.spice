@@ -20,9 +20,20 @@ xrv vdd vcas vss rppd w=1u l=3u
 xmc3 vcas vcas c vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmc1 c vcas vss vss sg13_lv_nmos w=1u l=4u ng=1
 
-* start-up path, holds the pin near one vgs while vcas is low
-xmsp s vcas vb vb sg13_lv_pmos w=2u l=0.13u ng=1
-xmsn s s vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* start-up path, holds the pin at the low-current bias while vcas is low.
+* m3r takes the reference current only once vcas nears 0.5 V, while a pmos
+* gated by vcas itself lets go near 0.2 V, and the reference would charge vb
+* 0.35 V high in between. the pmos gate therefore follows vcas through about
+* 105 kohm and 1.35 pF, about 140 ns
+xrsd vcas sg vss rppd w=0.5u l=25u b=7
+xcsd sg vss cap_cmim w=30u l=30u
+
+* wide enough to stay in triode, under 45 mV from source to drain at 100 uA
+xmsp s sg vb vb sg13_lv_pmos w=32u l=0.13u ng=16
+
+* diode repeats m1r and m1s, so high gain powers up below its settled current
+xmsr s s vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmss s s vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2
 
 * decoupling. the vcas pull from vdd is near 1 kohm, so section b's 0.5 pF
 * at a mode change dips vcas by a few mV and a small reservoir serves

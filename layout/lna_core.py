@@ -12,12 +12,13 @@ sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # device sizes per block, in um, kept equal to the schematic:
-# transistors (w, ng) or (w, ng, l), resistors (w, l), capacitors the side of a square cmim
+# transistors (w, ng) or (w, ng, l), resistors (w, l) or (w, l, bends), capacitors the side of a square cmim
 SIZES = {
     "input_pair": {"m1": (16, 8), "m1_count": 9, "cdc": 50, "cx": 18, "rb": (0.5, 19)},
     "cascode_pair": {"m3a": [(24, 12)], "m3b": [(24, 12)], "plain": "b", "cc": 18, "rc": (0.5, 19)},
     "bias_mirror": {"m3r": (2, 1), "m1r": (4, 2), "m1s": (4.8, 2), "mc3": (0.5, 1), "mc1": (1, 1, 4),
-                    "msp": (2, 1), "msn": (4, 2), "rv": (1, 3), "cvb": 20, "cres": 30},
+                    "msp": (32, 16), "msr": (4, 2), "mss": (4.8, 2), "rsd": (0.5, 25, 7), "csd": 30, "rv": (1, 3),
+                    "cvb": 20, "cres": 30},
     "output_tank": {"rl": (4, 3), "ct": 16},
     "mode_switch": {"invp": (1, 1), "invn": (0.5, 1), "mrs": (4, 2), "mbs": (2, 1), "mbd": (1, 1),
                     "rsh": (4, 14), "msh": (40, 10)},
@@ -491,50 +492,85 @@ def cascode_pair(drawing, pair):
 
 def bias_mirror(drawing, vb_y):
     """one row of plain transistors below the iref trunk, its buses in between; m1r and m1s on
-    either side of the axis"""
+    either side of the axis, the start-up pmos at the right end and its gate delay under the vss band"""
     sizes = SIZES["bias_mirror"]
     lines = {name: vb_y - 0.9 * index for index, name in enumerate(["vb", "vcas", "r", "rsw", "s", "c"])}
+    lines["sg"] = vb_y + 0.9
     reach = {name: [] for name in lines}
     row_y = lines["c"] - 6.5
     active_y = row_y + 1.5
 
     # gates and drains up to the buses, sources down to the vss rail or sideways and up
-    msp = mos(drawing, "pmos", -24.5, active_y, sizes["msp"])
     mc1 = mos(drawing, "nmos", -17.0, active_y, sizes["mc1"])
     mc3 = mos(drawing, "nmos", -10.0, active_y, sizes["mc3"])
     m3r = mos(drawing, "nmos", -6.0, active_y, sizes["m3r"])
     m1r = mos(drawing, "nmos", -2.6, active_y, sizes["m1r"])
     m1s = mos(drawing, "nmos", 1.28, active_y, sizes["m1s"], mirror=True)
-    msn = mos(drawing, "nmos", 5.5, active_y, sizes["msn"])
-    for pad, name in ((msp.drain_bar, "s"), (msp.gate_pad, "vcas"), (mc1.drain_bar, "c"), (mc1.gate_pad, "vcas"),
-                      (mc3.drain_bar, "vcas"), (mc3.gate_pad, "vcas"), (m3r.drain_bar, "vb"),
-                      (m3r.gate_pad, "vcas"), (m1r.drain_bar, "r"), (m1r.gate_pad, "vb"), (m1s.drain_bar, "r"),
-                      (m1s.gate_pad, "vb"), (msn.drain_bar, "s"), (msn.gate_pad, "s")):
+    msr = mos(drawing, "nmos", 5.5, active_y, sizes["msr"])
+    mss = mos(drawing, "nmos", 8.5, active_y, sizes["mss"])
+    msp = mos(drawing, "pmos", 19.0, active_y, sizes["msp"])
+    for pad, name in ((mc1.drain_bar, "c"), (mc1.gate_pad, "vcas"), (mc3.drain_bar, "vcas"), (mc3.gate_pad, "vcas"),
+                      (m3r.drain_bar, "vb"), (m3r.gate_pad, "vcas"), (m1r.drain_bar, "r"), (m1r.gate_pad, "vb"),
+                      (m1s.drain_bar, "r"), (m1s.gate_pad, "vb"), (msr.drain_bar, "s"), (msr.gate_pad, "s"),
+                      (mss.drain_bar, "s"), (mss.gate_pad, "s"), (msp.gate_pad, "sg")):
         reach[name].append(drop(drawing, pad, lines[name]))
+    # the wide pmos has a source stripe under the middle of its drain bar, so it drops from its first drain
+    reach["s"].append(drop(drawing, msp.drain_bar, lines["s"], msp.drain_bar.left + 0.08))
     for device, x, name in ((msp, msp.active.right + 0.75, "vb"), (mc3, mc3.active.right + 0.75, "c"),
                             (m3r, m3r.active.right + 0.75, "r"), (m1s, 0.5, "rsw")):
         reach[name].append(jog(drawing, device.source_bar, x, lines[name]))
-    ntap = tap(drawing, "ntap1", msp.active.left - 2.0, msp.source_bar.bottom - 0.6)
-    drawing.box("metal1", ntap.pad.right - 0.1, msp.source_bar.bottom, msp.source_bar.left + 0.1,
+    ntap = tap(drawing, "ntap1", msp.active.right + 1.2, msp.source_bar.bottom - 0.6)
+    drawing.box("metal1", msp.source_bar.right - 0.1, msp.source_bar.bottom, ntap.pad.left + 0.1,
                 msp.source_bar.top)
     # the well reaches 1.1 um past the tap, so that the buried layer the deck derives from the well
     # covers the tap's own (NBL.a)
     ring = ntap.bbox()
-    drawing.box("nwell", ring.left - 1.1, ring.bottom - 1.1, msp.active.right + 0.6,
+    drawing.box("nwell", msp.active.left - 0.6, ring.bottom - 1.1, ring.right + 1.1,
                 max(msp.active.top + 0.6, ring.top + 1.1))
 
     # vss rail under the row, substrate ties at both ends
     rail_y = row_y - 1.5
     rail = drawing.box("metal1", -21.4, rail_y - 0.4, 14.0, rail_y + 0.4)
-    for device in (mc1, m1r, msn):
+    for device in (mc1, m1r, msr, mss):
         drawing.box("metal1", device.source_bar.left, rail_y, device.source_bar.right, device.source_bar.top)
-    for x in (-20.7, 9.0):
+    for x in (-20.7, 10.8):
         ptap = tap(drawing, "ptap1", x, active_y)
         drawing.box("metal1", ptap.pad.left, rail_y, ptap.pad.right, ptap.pad.bottom + 0.1)
 
     rv = rppd(drawing, 14.5, active_y - 0.5, sizes["rv"])
     reach["vcas"].append(drop(drawing, rv.ends[1], lines["vcas"]))
-    return {"lines": lines, "reach": reach, "row_y": row_y, "rail": rail, "rv": rv.ends[0]}
+
+    # gate delay under the vss band: csd beside the reservoir, its bottom plate up to the band,
+    # rsd to its right with both ends at the top
+    ground_y = row_y - 3.8
+    top = ground_y - 4.0
+    outline = cmim_outline(sizes["csd"])
+    csd = cmim(drawing, 2.5, top - outline, sizes["csd"])
+    plate = csd.bottom_plate
+    drawing.box("metal5", plate.left + 0.5, plate.top - 1.0, plate.left + 2.9, ground_y)
+    supply(drawing, plate.left + 0.5, ground_y - 1.2, plate.left + 2.9, ground_y + 1.2, low="metal5")
+    width, length, bends = sizes["rsd"]
+    rsd = drawing.place("rppd", {"w": um(width), "l": um(length), "b": str(bends)}, plate.right + 1.8,
+                        top - 27.0, mirror=True)
+    ends = sorted(rsd.boxes("metal1"), key=lambda box: box.left)
+    sg_x = csd.top_plate.right - 2.0
+    for end in ends:
+        center = end.center()
+        drawing.stack("metal1", "metal3", center.x - 0.3, center.y - 0.3, center.x + 0.3, center.y + 0.3)
+    center = ends[0].center()
+    drawing.hwire("metal3", sg_x - 0.15, center.x, center.y, 0.3)
+    drawing.vwire("metal3", sg_x, center.y - 0.15, lines["sg"] + 0.2, 0.3)
+    drawing.via(1, sg_x, lines["sg"])
+    reach["sg"].append(sg_x)
+    sy = ground_y - 2.8
+    drawing.stack("metal3", "topmetal1", sg_x - 0.82, sy - LINE / 2, sg_x + 0.82, sy + LINE / 2)
+    drawing.box("topmetal1", sg_x - 0.82, csd.top_plate.top - 1, sg_x + 0.82, sy)
+    center = ends[1].center()
+    drawing.vwire("metal3", center.x, center.y - 0.15, lines["vcas"] + 0.2, 0.3)
+    drawing.via(1, center.x, lines["vcas"])
+    reach["vcas"].append(center.x)
+    bus(drawing, lines["sg"], reach["sg"])
+    return {"lines": lines, "reach": reach, "row_y": row_y, "ground_y": ground_y, "rail": rail, "rv": rv.ends[0]}
 
 
 def output_stage(drawing, spine, y):
@@ -691,7 +727,7 @@ def build(path):
     cvb = cmim(drawing, -outline / 2, -6.0 - outline, sizes["cvb"])
     drawing.stack("metal2", "topmetal1", 8.0, vb_y - 0.3, 8.0 + LINE, vb_y - 0.3 + LINE)
     drawing.box("topmetal1", 8.0, vb_y, 8.0 + LINE, cvb.top_plate.bottom + 1)
-    ground_y = bias["row_y"] - 3.8
+    ground_y = bias["ground_y"]
     outline = cmim_outline(sizes["cres"])
     cres_top = ground_y - 4.0
     if outline / 2 > -pair["cdcp"].right - 1.0:
