@@ -1,4 +1,4 @@
-* lna start-up with the reference before and after the supply in both modes, and mode changes
+* lna start-up in high-gain mode with the reference before and after the supply, and mode changes
 .include fixture.spice
 .include ../circuit/lna.spice
 
@@ -10,7 +10,7 @@ vsupplyearly supplyearly 0 pwl(0 0 1.5u 0 1.6u {vdd})
 vreflate refsupplylate 0 pwl(0 0 1.5u 0 1.6u {vdd})
 vsupplylate supplylate 0 pwl(0 0 0.5u 0 0.6u {vdd})
 
-* each order in high gain (inverter input at vss) and low current (inverter input at the supply)
+* hg held high from power-up, the inverter input at vss
 vpinearlyhg supplyearly vddearlyhg 0
 xreferenceearlyhg refsupplyearly irefearlyhg reference
 xdriveearlyhg hgearlyhg 0 supplyearly 0 sg13g2_inv_1
@@ -20,15 +20,6 @@ xdutearlyhg inpearlyhg innearlyhg outpearlyhg outnearlyhg hgearlyhg irefearlyhg 
 cloadpearlyhg outpearlyhg 0 150f
 cloadnearlyhg outnearlyhg 0 150f
 
-vpinearlylg supplyearly vddearlylg 0
-xreferenceearlylg refsupplyearly irefearlylg reference
-xdriveearlylg hgearlylg supplyearly supplyearly 0 sg13g2_inv_1
-rsourceearlylg singleearlylg 0 100
-xbalunearlylg singleearlylg inpearlylg innearlylg 0 balun
-xdutearlylg inpearlylg innearlylg outpearlylg outnearlylg hgearlylg irefearlylg vddearlylg 0 lna
-cloadpearlylg outpearlylg 0 150f
-cloadnearlylg outnearlylg 0 150f
-
 vpinlatehg supplylate vddlatehg 0
 xreferencelatehg refsupplylate ireflatehg reference
 xdrivelatehg hglatehg 0 supplylate 0 sg13g2_inv_1
@@ -37,15 +28,6 @@ xbalunlatehg singlelatehg inplatehg innlatehg 0 balun
 xdutlatehg inplatehg innlatehg outplatehg outnlatehg hglatehg ireflatehg vddlatehg 0 lna
 cloadplatehg outplatehg 0 150f
 cloadnlatehg outnlatehg 0 150f
-
-vpinlatelg supplylate vddlatelg 0
-xreferencelatelg refsupplylate ireflatelg reference
-xdrivelatelg hglatelg supplylate supplylate 0 sg13g2_inv_1
-rsourcelatelg singlelatelg 0 100
-xbalunlatelg singlelatelg inplatelg innlatelg 0 balun
-xdutlatelg inplatelg innlatelg outplatelg outnlatelg hglatelg ireflatelg vddlatelg 0 lna
-cloadplatelg outplatelg 0 150f
-cloadnlatelg outnlatelg 0 150f
 
 * mode: supply and reference up together, hg rises at 2 us and falls at 4 us
 vsupplymode supplymode 0 pwl(0 0 0.1u 0 0.2u {vdd})
@@ -72,22 +54,12 @@ let gp_early_hg = v(xdutearlyhg.xcore.g1p)
 let gn_early_hg = v(xdutearlyhg.xcore.g1n)
 let iref_early_hg = v(irefearlyhg)
 let ivdd_early_hg = i(vpinearlyhg)
-let vdd_early_lg = v(vddearlylg)
-let gp_early_lg = v(xdutearlylg.xcore.g1p)
-let gn_early_lg = v(xdutearlylg.xcore.g1n)
-let iref_early_lg = v(irefearlylg)
-let ivdd_early_lg = i(vpinearlylg)
 let vdd_late_hg = v(vddlatehg)
 let gp_late_hg = v(xdutlatehg.xcore.g1p)
 let gn_late_hg = v(xdutlatehg.xcore.g1n)
 let iref_late_hg = v(ireflatehg)
 let ivdd_late_hg = i(vpinlatehg)
-let vdd_late_lg = v(vddlatelg)
-let gp_late_lg = v(xdutlatelg.xcore.g1p)
-let gn_late_lg = v(xdutlatelg.xcore.g1n)
-let iref_late_lg = v(ireflatelg)
-let ivdd_late_lg = i(vpinlatelg)
-wrdata startup.data gate vdd_early_hg gp_early_hg gn_early_hg iref_early_hg ivdd_early_hg vdd_early_lg gp_early_lg gn_early_lg iref_early_lg ivdd_early_lg vdd_late_hg gp_late_hg gn_late_hg iref_late_hg ivdd_late_hg vdd_late_lg gp_late_lg gn_late_lg iref_late_lg ivdd_late_lg
+wrdata startup.data gate vdd_early_hg gp_early_hg gn_early_hg iref_early_hg ivdd_early_hg vdd_late_hg gp_late_hg gn_late_hg iref_late_hg ivdd_late_hg
 let hg = v(hgmode)
 let ivdd = i(vpinmode)
 wrdata mode.data hg ivdd

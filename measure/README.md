@@ -54,7 +54,7 @@ In function.data, vin and vout are resampled in each window onto a uniform grid 
 
 In power.data, the means of vdd (ivdd + iref), ivdd + iref, ivdd and iref are taken over each window. power_M_mw is the largest power over the windows of mode M. current_ratio divides the largest low-current draw by the least high-gain draw, which is its worst pairing. core_per_iref_M is mean ivdd over mean iref, halved, and the largest over the mode's windows. vds_m1_min_v is the least sample of vdsp or vdsn inside any window. iref_headroom_v is the least sample of vdd - vpin inside any window of either mode, where vpin is the voltage of the iref pin. Currents are positive into the amplifier.
 
-In startup.data, the cases are found from the suffixes of the vectors named vdd_, gp_, gn_, iref_ and ivdd_ (early_hg, early_lg, late_hg and late_lg in the startup testbench, where early has the reference up 1 us before the supply, late 1 us after it, and hg or lg is the mode held from power-up). overshoot_mv is the largest value of max(gp_C, gn_C, iref_C) over the whole run, less the settled supply (the mean of vdd_C in the final window), over every case. It reads 0 when that is never positive, so a bias that exists while the supply is still low counts only where it rises above the settled rail. settle_error_pct is the largest over the cases of |mean ivdd_C in the check window - mean ivdd_C in the final window| / mean ivdd_C in the final window.
+In startup.data, the cases are found from the suffixes of the vectors named vdd_, gp_, gn_, iref_ and ivdd_ (early_hg and late_hg in the startup testbench, early_lg and late_lg in startup_lg, where early has the reference up 1 us before the supply, late 1 us after it, and hg or lg is the mode held from power-up). overshoot_mv is the largest value of max(gp_C, gn_C, iref_C) over the whole run, less the settled supply (the mean of vdd_C in the final window), over every case. It reads 0 when that is never positive, so a bias that exists while the supply is still low counts only where it rises above the settled rail. settle_error_pct is the largest over the cases of |mean ivdd_C in the check window - mean ivdd_C in the final window| / mean ivdd_C in the final window.
 
 The supply of case C arrives at the first sample at which vdd_C reaches 5 % of its settled value. peak_ratio_C is the largest sample of ivdd_C from that sample to the end of the run over the mean of ivdd_C in the final window, and peak_ratio is the largest over the cases. pin_rise_C_mv is the largest sample of iref_C before the supply arrives, less the mean of iref_C in the final window, and pin_rise_mv is the largest over the cases, or 0 when every case stays at or below its settled pin. The per-case figures are given for information. A case whose reference comes after the supply has its pin near 0 V before the supply, so its pin_rise_C_mv is negative. The largest time step in the file must be at most 2.5 ns, so that a current peak of 10 ns holds several samples.
 
