@@ -9,7 +9,7 @@ from simulation import SimulationError, config_rows, corner_figures, last_words,
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "bench/crossings.toml"
-BENCHES = ["ac", "sparam", "power", "startup"]
+BENCHES = ["ac", "sparam", "power", "startup", "startup_lg"]
 PARALLEL = 4
 MINUTES = 45
 OUT = Path("build/crossings")

@@ -67,6 +67,34 @@ now read at its middle. The overshoot was first taken against the supply pin whi
 which counts every bias that exists before the supply, so it is taken against the settled
 supply.
 
+Start-up inrush
+---------------
+
+With the reference up before the supply, the first start-up path (a 2 um PMOS gated by vcas
+over a diode-connected copy of M1r) held the iref pin and the M1 gates 0.23 to 0.26 V above the
+settled high-gain bias and 0.29 to 0.33 V above the low-current bias. When vdd arrived the core
+drew 2.2 to 3.2 times its settled current in high gain and 2.6 to 4.3 times in low-current mode
+(``startup``, schematic, every corner, commit 9f19d46, whose testbench first ran both modes).
+
+The diode was made a copy of M1r and M1s together, so the pin starts at the low-current bias and
+high gain starts below its settled current. The PMOS was widened to 32 um, so it sits in triode
+with under 45 mV across it. The pin then stayed within 33 mV of its settled value, but the peak
+still reached 2.0 times in high gain and 2.8 times in low-current mode (``startup``, tt,
+schematic). The cause is the hand-over. A PMOS gated by vcas lets go once vcas passes about
+0.2 V, but M3r takes the reference current only near 0.5 V. In between, the reference charges vb
+to about 0.95 V, which reaches the M1 gates through Rb while the supply is still rising. The PMOS
+gate now follows vcas through about 105 kohm and 1.35 pF (about 140 ns), so the path stays on
+until M3r conducts. The peak is then at most 1.29 times settled and the pin at most 23 mV above
+settled at every corner (``startup`` and ``startup_lg``, schematic, commit a82044b). Supply
+ramps of 10 ns, 100 ns, 1 us and 10 us gave 1.18, 1.25, 1.37 and 1.01 times with the delay,
+against 1.58, 2.82, 1.47 and 1.01 without it (early low-current case, tt, schematic, scratch
+copies of the testbench). Once vcas is up, the path carries at most 0.16 pA (slow_hot, high
+gain, schematic probe of the PMOS drain current).
+
+With five powered testbench instances in one deck the start-up bench took 895 s on the extracted
+core at slow_cold, so the low-current power-up cases run as a bench of their own
+(``startup_lg``) beside ``startup``.
+
 Cascode and coupling sizes
 --------------------------
 
@@ -265,7 +293,9 @@ The times were recorded with 115089d, and those of sparam and model with ac570d0
    * - power
      - 34 s
    * - startup
-     - 260 s
+     - 382 s (260 s before the high-gain power-up cases, commit a82044b)
+   * - startup_lg
+     - 183 s (237 s at slow_cold, commit a82044b)
    * - function
      - 110 s
    * - crosscouple

@@ -204,11 +204,13 @@ datasheet, with the run that made them.
        rows compare the gates with the settled supply and average the current 1 us later, so they
        pass.
      - serious
-     - Start-up path reworked so that the pin before the supply and the supply current after it
-       stay near their settled values in both modes.
-     - ``startup`` with the reference 1 us before and after the supply, hg high and low, at every
-       corner: own rows ``startup_peak`` (peak supply current after the supply arrives, at most
-       1.5 times settled) and ``startup_pin`` (pin before the supply, at most 50 mV above
+     - The start-up diode copies M1r and M1s together, so the pin starts at the low-current
+       bias, and the 32 um PMOS above it sits in triode. Its gate follows vcas through about
+       140 ns, so the path holds the pin until the replica cascode conducts.
+     - ``startup`` (hg high) and ``startup_lg`` (hg low) with the reference 1 us before and
+       after the supply, at every corner: own rows ``startup_peak`` and ``startup_peak_lg``
+       (peak supply current after the supply arrives, at most 1.5 times settled),
+       ``startup_pin`` and ``startup_pin_lg`` (pin before the supply, at most 50 mV above
        settled).
    * - R23
      - Two layout builds at once can break each other. A clean clone of 2812ce5 ended SIGNOFF FAIL
@@ -285,8 +287,8 @@ datasheet, with the run that made them.
      - serious
      - The startup testbench runs with hg high and low, and the pin before the supply is held to
        50 mV above its settled value.
-     - The start-up rows of R22, ``startup_peak`` and ``startup_pin``, in both modes at every
-       corner.
+     - The start-up rows of R22 (``startup_peak``, ``startup_pin``, ``startup_peak_lg``,
+       ``startup_pin_lg``) at every corner.
    * - R31
      - A source switch costs high gain what low-current mode gains. Under 5 ohm at 1.08 V and
        slow_cold takes 200 to 330 um of NMOS a side and puts 0.5 to 0.8 pF on the source node,
