@@ -94,6 +94,22 @@ def test_mismatch_rows_say_what_was_run_and_what_each_column_is(tmp_path):
         "16 mismatch samples at tt, minimum and maximum the mean less and plus three sigma, typical the mean")
 
 
+def test_configured_netlists_are_extracted_where_every_cell_has_a_layout(tmp_path):
+    config, path = write(tmp_path, RECORD.replace("extracted", "configured"))
+    config.write_text('[[cell]]\nname = "lna_core"\nlayout = "core.gds"\n' + config.read_text())
+    text = characteristics.table(config, path, "run")
+    assert entry(text, "gain_hg")[6] == "extracted layout"
+    assert entry(text, "iip3_lg")[6] == "model, from the extracted layout's devices"
+
+
+def test_configured_netlists_with_a_cell_without_layout_fail(tmp_path):
+    config, path = write(tmp_path, RECORD.replace("extracted", "configured"))
+    config.write_text('[[cell]]\nname = "lna_core"\nlayout = "core.gds"\n\n[[cell]]\nname = "inv"\n'
+                      + config.read_text())
+    with pytest.raises(characteristics.TableError, match="inv has no layout"):
+        characteristics.table(config, path, "run")
+
+
 def test_a_schematic_record_says_so(tmp_path):
     config, path = write(tmp_path, RECORD.replace("extracted", "schematic"))
     text = characteristics.table(config, path, "run")
@@ -105,7 +121,8 @@ def test_a_schematic_record_says_so(tmp_path):
     (RECORD.replace("17.6,", "17.6x,"), "unparsed value"),
     (RECORD.replace("17.6,", "nan,"), "is nan"),
     (RECORD.replace("iip3_lg,", "iip3_hg,"), "no value for row iip3_lg"),
-    (RECORD.replace("fast_cold,17.2,dB,extracted", "fast_cold,17.2,dB,configured"), "netlist 'configured'"),
+    (RECORD.replace("fast_cold,17.2,dB,extracted", "fast_cold,17.2,dB,layout"), "netlist 'layout'"),
+    (RECORD.replace("fast_cold,17.2,dB,extracted", "fast_cold,17.2,dB,configured"), "both configured and extracted"),
     (RECORD.replace("fast_cold,17.2,dB,extracted", "fast_cold,17.2,dB,schematic"), "both extracted and schematic"),
     (RECORD.replace("3sigma of 16 samples", "3sigma"), "no sample count"),
     (RECORD.replace("tt sample 2", "tt"), "mixed with corners"),
