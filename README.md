@@ -42,7 +42,7 @@ device is sg13_lv, every resistor rppd and every capacitor cap_cmim.
 
 Worst value over the corners tt, slow_cold, slow_hot and fast_cold (and the 16 fixed-seed mismatch
 samples at tt where a row has them), from `signoff run signoff/lna.toml` as .ci/run ran it on a
-clean clone of commit 6a1c128 on 2026-12-24, which ended SIGNOFF PASS. Every figure comes from
+clean clone of commit bf05aba on 2026-12-24, which ended SIGNOFF PASS. Every figure comes from
 the extracted layout of lna_core, simulated with its coils and testbench around it, except
 iip3_lg, which comes from the model, and the model's gain errors, which set the model against the
 extracted layout. The bench's hg driver is the kit's inverter, extracted from the kit's layout as
@@ -58,47 +58,61 @@ two-tone record and the model beside the transistors.
 | iip3_lg | at least -14 dBm | 0.01 dBm (model) | slow_cold |
 | s11_hg | at most -8 dB | -13.31 dB | fast_cold |
 | s11_lg | at most -8 dB | -9.41 dB | slow_hot |
-| k_hg, k_lg | above 1 | 48.2, 84.2 | slow_hot, fast_cold |
+| k_hg, k_lg | above 1 | 47.9, 82.9 | slow_hot, fast_cold |
 | delta_hg, delta_lg | below 1 | 0.873, 0.859 | slow_cold |
-| k_cm_hg, k_cm_lg (own) | above 1 | 15.5, 12.9 | fast_cold |
+| k_cm_hg, k_cm_lg (own) | above 1 | 17.6, 31.4 | fast_cold, slow_cold |
 | delta_cm_hg, delta_cm_lg (own) | below 1 | 0.852, 0.840 | slow_cold |
+| scc11_hg, scc11_lg (own) | at most 1 | 0.9947, 0.9947 | slow_hot, slow_cold |
+| scc22_hg, scc22_lg (own) | at most 1 | 0.887, 0.888 | slow_cold, slow_hot |
 | power_hg | at most 10 mW at tt | 8.30 mW | tt |
 | power_lg | at most 5 mW at tt | 4.19 mW | tt |
-| power_hg_mismatch, power_lg_mismatch | every sample within 10, 5 mW | 9.02, 4.60 mW | tt, sample 5 |
-| power_hg_3sigma, power_lg_3sigma (stretch) | at most 10, 5 mW | 9.60, 4.80 mW | tt |
-| function_tt | margin at least 0 dB | 3.49 dB | tt, sample 12 |
-| function | margin at least 0 dB | 3.20 dB | fast_cold |
-| model_gain_hg, model_gain_lg | within 1 dB | 0.064, 0.063 dB | slow_cold |
+| power_hg_mismatch, power_lg_mismatch | every sample within 10, 5 mW | 8.94, 4.45 mW | tt, samples 6 and 14 |
+| power_hg_3sigma, power_lg_3sigma (stretch) | at most 10, 5 mW | 9.28, 4.69 mW | tt |
+| function_tt | margin at least 0 dB | 3.54 dB | tt, sample 12 |
+| function | margin at least 0 dB | 3.21 dB | fast_cold |
+| model_gain_hg, model_gain_lg | within 1 dB | 0.065, 0.064 dB | slow_cold |
 | current_ratio | at most 0.6 | 0.513 | fast_cold |
 | vds_m1_min | at least 0.2 V | 0.224 V | slow_cold |
 | iref_headroom | at least 0.2 V | 0.366 V | slow_cold |
-| startup_overshoot | at most 50 mV | 0 mV | every corner |
-| startup_settle | at most 2 % | 0.00023 % | fast_cold |
-| mode_overshoot | at most 20 % | 1.1e-6 % | fast_cold |
-| mode_settle | at most 2 % | 0.0012 % | fast_cold |
+| startup_overshoot, startup_overshoot_lg | at most 50 mV | 0, 0 mV | every corner |
+| startup_settle, startup_settle_lg | at most 2 % | 0.0007, 0.0011 % | slow_hot |
+| startup_peak, startup_peak_lg (own) | at most 1.5 times settled | 1.0004, 1.17 | fast_cold |
+| startup_pin, startup_pin_lg (own) | at most 50 mV above settled | 0, 23.2 mV | every corner, fast_cold |
+| mode_overshoot | at most 20 % | 5.0e-6 % | tt |
+| mode_settle | at most 2 % | 0.0013 % | fast_cold |
 | swing_max | at most 0.3 V | 0.053 V | slow_cold |
 | tilt_hg | at most 1 dB | 0.92 dB | fast_cold |
 | tilt_lg | at most 1 dB | 0.94 dB | slow_hot |
 | gain_lift | at least 0.2 dB | 0.25 dB | fast_cold |
 | m3_share_ratio | at most 0.7 | 0.59 | fast_cold |
 
-In the same clean clone, `signoff run signoff/lna_core.toml` ended SIGNOFF PASS: DRC clean, LVS
-match (58 devices, 10 ports), a core area of 35,319 um2, gain_hg_core 17.16 dB worst (fast_cold),
-and no LU.b or wide-line spacing violation from the own rule script. The three planted faults
-were caught in the same runs. The coupling tied to its own side in schematic and drawing alike
-dropped high-gain gain to 9.39 dB (slow_hot), Cx returned to vss in schematic and drawing alike
-lifted high-gain S11 to -5.15 dB (slow_hot), and the coupling drawn to its own side in the drawing
-alone failed LVS. The Cx slip also moves the model. A model bench run at tt on a patched copy of
-the extracted core (`signoff sim signoff/lna.toml model`, recorded with commit 0b716b3) read
-24.89 dB of high-gain gain against 17.69 dB and 0.21 dBm of low-current IIP3 against 6.05 dBm,
-and still agreed with the transistors within 0.061 dB.
+The start-up rows take the reference 1 us before and 1 us after the supply, with hg high from
+power-up (startup) and low (startup_lg). startup_pin reads 0 when the pin stays below its settled
+value before the supply, as it does in high gain, where the start-up path holds it at the
+low-current bias. In the same clean clone, `signoff run signoff/lna_core.toml` ended SIGNOFF
+PASS: DRC clean, LVS match (69 devices, 10 ports), a core area of 36,357 um2, gain_hg_core
+17.16 dB worst (fast_cold), and no LU.b or wide-line spacing violation from the own rule script.
+The three planted faults were caught in the same runs. The coupling tied to its own side in
+schematic and drawing alike dropped high-gain gain to 9.39 dB (slow_hot), Cx returned to vss in
+schematic and drawing alike lifted high-gain S11 to -5.15 dB (slow_hot), and the coupling drawn
+to its own side in the drawing alone failed LVS. No planted fault yet moves a figure of the model
+in CI, which signoff/pending lists. A model bench run at tt on a patched copy of the extracted core
+with the Cx slip (`signoff sim signoff/lna.toml model`, recorded with commit 0b716b3, before the
+bias isolation and the start-up mend) read 24.89 dB of high-gain gain against 17.69 dB and
+0.21 dBm of low-current IIP3 against 6.05 dBm, and still agreed with the transistors within
+0.061 dB.
+
+The low-current mode is not yet more linear than high gain, as the specification names it. The
+model's low-current IIP3 lies under the high-gain figure at slow_cold, slow_hot and fast_cold
+(0.01 against 0.30, 0.12 against 0.66 and 6.15 against 8.76 dBm, model bench of the sign-off run),
+and signoff/pending lists it.
 
 The model (model/) gives gain, noise figure and IIP3 against frequency and mode from sweeps of
 the extracted core's own devices at each corner, and runs in CI as the model bench. Its gain lay
-within 0.064 dB of the extracted layout's at every corner in both modes in the sign-off run.
+within 0.065 dB of the extracted layout's at every corner in both modes in the sign-off run.
 `make twotone` runs the two-tone transient on the schematic at -30 dBm a tone, with the time step
 bounded at 1 ps and then 0.5 ps, beside the model on the same schematic. Its record, committed
-with 0b716b3, reads:
+with 0b716b3, predates the isolation of the cascode gate bias and reads:
 
 | Case | Transient, 0.5 ps | Model | Model less transient |
 |---|---|---|---|
@@ -106,20 +120,27 @@ with 0b716b3, reads:
 | low current, slow_cold | -0.46 dBm | -0.17 dBm | +0.29 dB |
 | high gain, tt | 5.42 dBm | 5.75 dBm | +0.33 dB |
 
+`make twotone` was not run again in full after the isolation. The same transient with the 1 ps
+step on the schematic of commit 8700678 (`signoff sim bench/twotone.toml twotone`) read 6.02 dBm
+(low current, tt), -0.56 dBm (low current, slow_cold) and 5.37 dBm (high gain, tt), so the model
+now lies 0.43, 0.39 and 0.37 dB above it. The model takes the isolated bias taps as AC ground,
+which leaves the 40 kohm out of its common-mode half circuit.
+
 The cross-coupling comparison runs in CI at every corner (`make crosscouple` runs it at tt). With
 the coupling against the same capacitors taken from node x to vss, on the extracted core, the
 crosscouple bench printed the following in the sign-off run.
 
 | Corner | Gain coupled, grounded | NF coupled, grounded | Cascode noise share coupled, grounded |
 |---|---|---|---|
-| tt | 17.64, 17.22 dB | 2.11, 2.17 dB | 0.77, 1.33 % |
-| slow_cold | 17.92, 17.28 dB | 1.98, 2.05 dB | 0.79, 1.48 % |
-| slow_hot | 17.67, 16.97 dB | 2.64, 2.74 dB | 1.22, 2.24 % |
+| tt | 17.64, 17.23 dB | 2.11, 2.17 dB | 0.77, 1.33 % |
+| slow_cold | 17.93, 17.28 dB | 1.98, 2.05 dB | 0.79, 1.49 % |
+| slow_hot | 17.67, 16.98 dB | 2.64, 2.74 dB | 1.22, 2.25 % |
 | fast_cold | 17.16, 16.91 dB | 1.79, 1.83 dB | 0.56, 0.95 % |
 
-The crossing runs (`make crossings`, outside CI) are recorded in Crossing runs. The whole
-`.ci/run` on a clean clone took 13 min 55 s on 8 cores, and the time of each bench on the
-extracted core is in Design notes (Bench times on the extracted core).
+The crossing runs (`make crossings`, outside CI) are recorded in Crossing runs. They were not run
+again after the isolation of the cascode gate bias and the start-up mend. The whole `.ci/run` on
+a clean clone of bf05aba took 17 min 24 s on 8 cores, and the time of each bench on the extracted
+core is in Design notes (Bench times on the extracted core).
 
 ## Blocks
 
@@ -127,7 +148,7 @@ extracted core is in Design notes (Bench times on the extracted core).
 |---|---|---|
 | bias_mirror | circuit/bias_mirror.spice | wide-swing cascode mirror: replica M3r and M1r, switched replica M1s, vcas branch, start-up path, vcas reservoir |
 | input_pair | circuit/input_pair.spice | M1 pair, Cx and Cdc, gate bias resistors Rb |
-| cascode_pair | circuit/cascode_pair.spice | M3A and M3B pairs, coupling capacitors Cc, gate bias resistors Rc |
+| cascode_pair | circuit/cascode_pair.spice | M3A and M3B pairs, coupling capacitors Cc, gate bias resistors Rc, common-mode isolation of the gate bias (40 kohm a section) |
 | mode_switch | circuit/mode_switch.spice | hg inverter, replica finger switch, vcasb switches, tank shunt |
 | output_tank | circuit/output_tank.spice | load resistor and tuning capacitor a side |
 | coil | circuit/coil.spice | lumped coil: L, series loss for the stated Q at 2 GHz, shunt C |
@@ -143,8 +164,9 @@ figures, and tests/ checks those measurements against known answers.
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, python3 with venv, and
 `signoff`, the sign-off command that judges every row of the specification. Only a run whose last
-line reads SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS, and
-`signoff/pending` is empty.
+line reads SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS. `signoff/pending`
+holds two items of the specification that signoff does not judge and that are not built yet: the
+low-current mode's higher linearity and the planted fault that moves a figure of the model.
 
 ```
 make          # every bench at tt on the schematic, with a table of results
