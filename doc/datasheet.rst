@@ -107,7 +107,7 @@ Electrical characteristics
 --------------------------
 
 Unless another run is named, every figure in this datasheet comes from the sign-off run, which
-is ``signoff run signoff/lna.toml`` as .ci/run ran it on a clean clone of commit 6a1c128. It ended
+is ``signoff run signoff/lna.toml`` as .ci/run ran it on a clean clone of commit bf05aba. It ended
 SIGNOFF PASS and simulated the extracted layout of lna_core with its coils and testbench around it.
 
 The table below is generated from the values.csv of that run and gives each row that signoff
@@ -149,7 +149,9 @@ Curves
 The curves were drawn by ``make plots`` (doc/plots.py) at commit ac570d0, from a ``signoff sim``
 run of signoff/lna.toml at tt of the ac, noise, sparam and model benches on the extracted core,
 and from the record of ``make twotone`` on the schematic at the same commit. Each plot's title
-names its netlist and bench. ``make touchstone`` writes the differential S-parameters of both
+names its netlist and bench. They were not drawn again after the isolation of the cascode gate
+bias and the start-up mend, which moved no differential figure at tt by more than 0.01 dB but
+raised the common-mode K (see Stability). ``make touchstone`` writes the differential S-parameters of both
 modes at tt as build/touchstone/lna_hg.s2p and lna_lg.s2p (Touchstone 1.0, 100 ohm reference),
 for the next stage's designers.
 
@@ -160,27 +162,34 @@ The iref pin is the gate node vb of the wide-swing mirror, one gate-source volta
 above vss. The reference source must deliver 100 uA into the pin with as little headroom to vdd
 as the row iref_headroom shows, which was least at slow_cold (0.366 V in the power bench of the
 sign-off run). vb reaches the input gates through rppd resistors, and the cascode bias
-vcas comes from a branch of its own from vdd, so the pin does not depend on vcas. A start-up
-path, a PMOS gated by vcas over an NMOS diode, holds the pin near its working voltage while vcas
-is low, so a reference that arrives before the supply does not charge the input gates.
+vcas comes from a branch of its own from vdd, so the pin does not depend on vcas. While vcas is
+low, a start-up path holds the pin at the low-current bias, so a reference that arrives before
+the supply does not charge the input gates. The path is a diode that copies M1r and M1s together
+under a 32 um PMOS in triode, whose gate follows vcas through about 140 ns, so the path lets go
+only once the replica cascode conducts. Once vcas is up the PMOS is off.
 
 The power figures count the 100 uA into the iref pin as
 drawn from vdd. The specification states power at tt only. Over the 16 fixed-seed mismatch samples
-at tt the highest power is 9.02 mW in high-gain mode and 4.60 mW in low-current mode, both in
-sample 5 (rows power_hg_mismatch and power_lg_mismatch).
+at tt the highest power is 8.94 mW in high-gain mode (sample 6) and 4.45 mW in low-current mode
+(sample 14), rows power_hg_mismatch and power_lg_mismatch.
 
 Power-up and mode change
 ------------------------
 
-The startup testbench brings the reference up 1 us before and 1 us after the supply. In the
-sign-off run, in every case and at every corner, neither input gate nor the iref pin rose above
-the settled supply (row startup_overshoot), and the supply current 1 us after both were up lay
-within 0.00023 % of its final value (startup_settle, fast_cold). After the mode pin rose or fell,
-driven by the kit inverter, the core current overshot its new value by at most 1.1e-6 %
-(mode_overshoot) and lay within 0.0012 % of it from 1 us after the edge (mode_settle, fast_cold).
-The function testbench runs a -30 dBm tone through power-up, high gain, low current and high gain
-again. Every window cleared its mode's gain limit by at least 3.20 dB (function, fast_cold), with
-at most 53 mV of swing on either output (swing_max).
+The startup testbenches bring the reference up 1 us before and 1 us after the supply, with hg
+held high from power-up (startup) and held low (startup_lg), each through the kit inverter fed
+from the same supply. In the sign-off run, in every case and at every corner, the supply current
+after the supply arrived peaked at most 1.0004 times its settled value in high gain and 1.17 times
+in low-current mode (rows startup_peak and startup_peak_lg, fast_cold). Before the supply the iref
+pin stayed below its settled value in high gain and at most 23.2 mV above it in low-current mode
+(startup_pin and startup_pin_lg, fast_cold). Neither input gate nor the pin rose above the settled
+supply (startup_overshoot, startup_overshoot_lg), and the supply current 1 us after both were up
+lay within 0.0011 % of its final value (startup_settle_lg, slow_hot). After the mode pin rose or
+fell, driven by the kit inverter, the core current overshot its new value by at most 5.0e-6 %
+(mode_overshoot, tt) and lay within 0.0013 % of it from 1 us after the edge (mode_settle,
+fast_cold). The function testbench runs a -30 dBm tone through power-up, high gain, low current
+and high gain again. Every window cleared its mode's gain limit by at least 3.21 dB (function,
+fast_cold), with at most 53 mV of swing on either output (swing_max).
 
 Linearity
 ---------
@@ -202,21 +211,21 @@ lower of the intercepts of the two third-order products. The low-current row is 
      - slow_hot
      - fast_cold
    * - low current
-     - 6.05
+     - 6.06
      - 0.01
      - 0.12
-     - 6.13
+     - 6.15
    * - high gain
-     - 5.71
-     - 0.31
+     - 5.70
+     - 0.30
      - 0.66
-     - 8.77
+     - 8.76
 
 ``make twotone`` runs a two-tone transient on the schematic at -30 dBm a tone, with the largest
 time step bounded at 1 ps and again at 0.5 ps, and the model bench on the same schematic at the
 same corners. The 20 ns record starts after 10 ns of settling and holds two periods of the 100 MHz
 tone spacing. The table is the record of ``make twotone`` (bench/twotone.toml, schematic) that was
-committed with 0b716b3.
+committed with 0b716b3, before the isolation of the cascode gate bias.
 
 .. list-table::
    :header-rows: 1
@@ -243,19 +252,27 @@ committed with 0b716b3.
      - +0.33 dB
 
 Halving the step moves the transient's figure by 0.02 dB at most, and the model lies within the
-1 dB that ``make twotone`` holds it to. No two-tone transient was run on the extracted core,
-because its RF fingers make a transient several times slower. In low-current mode the model read
-6.05 dBm (tt) and 0.01 dBm (slow_cold) on the extracted core in the sign-off run, against 6.46 and
--0.17 dBm on the schematic in the record of ``make twotone``.
+1 dB that ``make twotone`` holds it to. ``make twotone`` was not run again in full after the
+isolation. The 1 ps transient on the schematic of commit 8700678 read 6.02 dBm (low current, tt),
+-0.56 dBm (low current, slow_cold) and 5.37 dBm (high gain, tt), so the model now lies 0.43, 0.39
+and 0.37 dB above it, because it takes the isolated bias taps as AC ground. No two-tone transient
+was run on the extracted core, because its RF fingers make a transient several times slower. In
+low-current mode the model read 6.06 dBm (tt) and 0.01 dBm (slow_cold) on the extracted core in
+the sign-off run, against 6.46 and -0.17 dBm on the schematic in the record of ``make twotone``.
+The low-current mode is therefore not more linear than high gain at slow_cold, slow_hot and
+fast_cold, which signoff/pending lists.
 
 Stability
 ---------
 
 The sparam testbench runs a differential 2-port (100 ohm ports through ideal baluns) and a
 4-port with 50 ohm single-ended ports, which is converted to mixed mode for the common-mode
-figures. Each figure is the least K or the largest \|Delta\| from 0.1 to 10 GHz, from the sparam
-bench of the sign-off run, and each line of the table is a row that signoff holds (k_hg, delta_hg,
-k_lg, delta_lg, k_cm_hg, delta_cm_hg, k_cm_lg and delta_cm_lg, in that order).
+figures. Each figure is the least K or the largest \|Delta\|, \|Scc11\| or \|Scc22\| from 0.1 to
+10 GHz, from the sparam bench of the sign-off run, and each line of the table is a row that signoff
+holds (k_hg, delta_hg, k_lg, delta_lg, k_cm_hg, delta_cm_hg, k_cm_lg, delta_cm_lg, scc11_hg,
+scc11_lg, scc22_hg and scc22_lg, in that order). The common-mode input reflection stays under 1
+because the cascode gate bias is isolated in common mode (Design notes, Common-mode input near
+150 MHz). Its largest value lies at the low end of the span, where the input is nearly reactive.
 
 .. list-table::
    :header-rows: 1
@@ -266,45 +283,65 @@ k_lg, delta_lg, k_cm_hg, delta_cm_hg, k_cm_lg and delta_cm_lg, in that order).
      - slow_hot
      - fast_cold
    * - K, high gain, differential
-     - 48.9
-     - 50.2
-     - 48.2
-     - 49.6
+     - 48.7
+     - 49.9
+     - 47.9
+     - 49.3
    * - \|Delta\|, high gain, differential
      - 0.854
      - 0.873
-     - 0.871
-     - 0.831
+     - 0.872
+     - 0.832
    * - K, low current, differential
-     - 84.6
-     - 88.0
-     - 87.8
-     - 84.2
+     - 83.2
+     - 86.3
+     - 86.2
+     - 82.9
    * - \|Delta\|, low current, differential
      - 0.838
      - 0.859
      - 0.858
      - 0.813
    * - K, high gain, common mode
-     - 18.0
-     - 17.4
-     - 18.8
-     - 15.5
+     - 18.2
+     - 17.6
+     - 19.0
+     - 17.6
    * - \|Delta\|, high gain, common mode
-     - 0.832
+     - 0.833
      - 0.852
-     - 0.850
+     - 0.851
      - 0.810
    * - K, low current, common mode
-     - 31.8
-     - 30.9
-     - 32.8
-     - 12.9
+     - 32.3
+     - 31.4
+     - 33.3
+     - 31.9
    * - \|Delta\|, low current, common mode
      - 0.821
      - 0.840
      - 0.839
-     - 0.799
+     - 0.800
+   * - \|Scc11\|, high gain
+     - 0.9947
+     - 0.9947
+     - 0.9947
+     - 0.9947
+   * - \|Scc11\|, low current
+     - 0.9946
+     - 0.9947
+     - 0.9947
+     - 0.9947
+   * - \|Scc22\|, high gain
+     - 0.866
+     - 0.887
+     - 0.886
+     - 0.841
+   * - \|Scc22\|, low current
+     - 0.866
+     - 0.887
+     - 0.887
+     - 0.841
 
 No row asks for common-mode rejection, and none is stated.
 
@@ -345,19 +382,19 @@ model_gain_hg and model_gain_lg hold the difference.
      - slow_hot
      - fast_cold
    * - high gain, model
-     - 17.69
-     - 17.98
-     - 17.73
-     - 17.21
+     - 17.70
+     - 17.99
+     - 17.74
+     - 17.22
    * - high gain, extracted layout
      - 17.64
-     - 17.92
+     - 17.93
      - 17.67
      - 17.16
    * - low current, model
-     - 15.12
-     - 15.19
-     - 14.83
+     - 15.13
+     - 15.20
+     - 14.84
      - 14.88
    * - low current, extracted layout
      - 15.07
@@ -386,17 +423,17 @@ sign-off run, and the rows gain_lift and m3_share_ratio are drawn from it.
      - NF, coupled and grounded
      - Cascode share of the output noise, coupled and grounded
    * - tt
-     - 17.64, 17.22 dB
+     - 17.64, 17.23 dB
      - 2.11, 2.17 dB
      - 0.77, 1.33 %
    * - slow_cold
-     - 17.92, 17.28 dB
+     - 17.93, 17.28 dB
      - 1.98, 2.05 dB
-     - 0.79, 1.48 %
+     - 0.79, 1.49 %
    * - slow_hot
-     - 17.67, 16.97 dB
+     - 17.67, 16.98 dB
      - 2.64, 2.74 dB
-     - 1.22, 2.24 %
+     - 1.22, 2.25 %
    * - fast_cold
      - 17.16, 16.91 dB
      - 1.79, 1.83 dB
@@ -411,20 +448,21 @@ passives' corners against the transistors' at 1.2 V and 27 C), as recorded in Cr
 Every block worked there. The one own-row miss is the low-current band tilt at ss with bcs
 passives, 1.003 dB against the 1 dB of the tilt_lg row, which is listed there and not kept as a
 row. The sparam testbench was run again at the crossings once its 4-port run was added, and the
-common-mode K stays at 15.8 or above and \|Delta\| at 0.850 or below in both modes.
+common-mode K stays at 15.8 or above and \|Delta\| at 0.850 or below in both modes. The crossings
+were not run again after the isolation of the cascode gate bias and the start-up mend.
 
 Layout
 ------
 
 .. figure:: lna_core_layout.png
 
-   The drawn core as layout/lna_core.py drew it at commit a8db8c1 (``make layout-png``).
+   The drawn core as layout/lna_core.py drew it at commit bf05aba (``make layout-png``).
 
 The drawn core is mirror-symmetric about a vertical axis, with the input pair interdigitated in
 one row between dummies and a ptap guard ring, the replicas either side of the axis, and the four
 coupling crossings of equal length on TopMetal1 on the node x side. In the same clean clone of
-6a1c128, ``signoff run signoff/lna_core.toml`` ended SIGNOFF PASS with no DRC error, an LVS match
-of 58 devices and 10 ports, a core area of 35,319 um2, gain_hg_core 17.16 dB at worst
+bf05aba, ``signoff run signoff/lna_core.toml`` ended SIGNOFF PASS with no DRC error, an LVS match
+of 69 devices and 10 ports, a core area of 36,357 um2, gain_hg_core 17.16 dB at worst
 (fast_cold), and no LU.b, wide-line spacing or unlabelled-port finding by the project's own rule
 script.
 
@@ -457,7 +495,9 @@ Verification
      - the curves above and the Touchstone files
      - no
 
-The whole ``.ci/run`` of commit 6a1c128 took 13 min 55 s on a clean clone with 8 cores, of which
-the spec rows of lna.toml took 711 s. The Cx fault also moves the model. A model bench run at tt
+The whole ``.ci/run`` of commit bf05aba took 17 min 24 s on a clean clone with 8 cores, of which
+the spec rows of lna.toml took 875 s. The Cx fault also moves the model. A model bench run at tt
 on a patched copy of the extracted core (``signoff sim signoff/lna.toml model``, recorded with
-0b716b3) read 24.89 dB of high-gain model gain against 17.69 dB unpatched.
+0b716b3, before the bias isolation and the start-up mend) read 24.89 dB of high-gain model gain
+against 17.69 dB unpatched. No planted fault moves a figure of the model in CI yet, which
+signoff/pending lists.
