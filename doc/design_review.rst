@@ -211,7 +211,8 @@ datasheet, with the run that made them.
        after the supply, at every corner: own rows ``startup_peak`` and ``startup_peak_lg``
        (peak supply current after the supply arrives, at most 1.5 times settled),
        ``startup_pin`` and ``startup_pin_lg`` (pin before the supply, at most 50 mV above
-       settled).
+       settled). Clean-clone sign-off run of bf05aba, extracted: peak 1.0004 and 1.17 times,
+       pin below settled and 23.2 mV above it at worst (fast_cold).
    * - R23
      - Two layout builds at once can break each other. A clean clone of 2812ce5 ended SIGNOFF FAIL
        on lna.toml with 34 of 34 spec rows met, because the build of the cc_same_side fault
@@ -220,7 +221,8 @@ datasheet, with the run that made them.
      - serious
      - Every layout build (``make layout``, each fault's build, ``make layout-png``) runs with
        TMPDIR set to a fresh folder made by mktemp under build/tmp.
-     - .ci/run on a clean clone, whose faults group builds both faults together.
+     - .ci/run on a clean clone, whose faults group builds both faults together (bf05aba, faults
+       2 of 2 caught, SIGNOFF PASS).
    * - R24
      - The mode pin has no defined state and the IP has no power-down. Left open, hg leaves the
        mode undefined and the inverter can draw crowbar current. With iref removed the vcas branch
@@ -314,7 +316,8 @@ datasheet, with the run that made them.
        below 1) on the schematic at tt through ``make``, which CI runs, and on the extracted core
        at every corner, with the largest \|Scc11\| and \|Scc22\| from 0.1 to 10 GHz printed by the
        sparam bench and held by own rows (``scc11_hg``, ``scc11_lg``, ``scc22_hg``, ``scc22_lg``,
-       at most 1).
+       at most 1). Clean-clone run of bf05aba: largest \|Scc11\| 0.9947 at every corner on the
+       extracted core and 0.9953 at tt on the schematic (``make``), common-mode K 17.6 or more.
    * - R33
      - The model's IIP3 is not checked at fast_cold, where it errs by 1.7 dB in low-current mode.
        A two-tone transient on the extracted core at fast_cold (-30 dBm a tone, 1 ps step) gave
