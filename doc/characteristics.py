@@ -1,6 +1,4 @@
 import argparse
-import csv
-import math
 import re
 import sys
 import tomllib
@@ -8,6 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from bench import simulation  # noqa: E402
 CONFIG = ROOT / "signoff" / "lna.toml"
 VALUES = ROOT / "build" / "signoff" / "lna" / "spec" / "values.csv"
 OUTPUT = ROOT / "doc" / "characteristics.rst"
@@ -55,25 +55,19 @@ def netlist_names(config):
 
 
 def read_values(path):
-    path = Path(path)
-    if not path.is_file():
+    if not Path(path).is_file():
         raise TableError(f"{path}: file missing, run signoff run {CONFIG.relative_to(ROOT)} first")
+    try:
+        record = simulation.read_values(path)
+    except simulation.SimulationError as error:
+        raise TableError(str(error)) from None
     values = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-            raise TableError(f"{path}: no header with row, where, value and netlist")
-        for number, line in enumerate(reader, start=2):
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise TableError(f"{path}:{number}: unparsed value '{line['value']}'") from None
-            if not math.isfinite(value):
-                raise TableError(f"{path}:{number}: {line['row']} is {line['value']}")
-            if line["netlist"] not in (*NETLISTS, CONFIGURED):
-                raise TableError(f"{path}:{number}: netlist '{line['netlist']}' is none of "
+    for row, points in record.items():
+        for where, figure in points:
+            if figure.netlist not in (*NETLISTS, CONFIGURED):
+                raise TableError(f"{path}: row {row}, netlist '{figure.netlist}' is none of "
                                  f"{', '.join((*NETLISTS, CONFIGURED))}")
-            values.setdefault(line["row"], []).append(Point(line["where"], value, line["netlist"]))
+            values.setdefault(row, []).append(Point(where, figure.value, figure.netlist))
     return values
 
 
