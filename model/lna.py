@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.common import BOLTZMANN, T0, MeasureError
-from model.netlist import number, role
+from model.netlist import SHARED, copies, number, role
 
 SOURCE_OHMS = 100.0
 LOAD_FARADS = 150e-15
@@ -41,8 +41,11 @@ class Capacitor:
 
 @dataclass(kw_only=True)
 class SmallSignal:
-    """Quasi-static small-signal device behind a gate resistance, its drain noise and the Taylor series
-    of its drain current in vgs^m vds^n."""
+    """Quasi-static small-signal device behind a gate resistance, its drain noise, the Taylor series
+    of its drain current in vgs^m vds^n vbs^k, and those of the charges of its gate, drain and source
+    (orders 2 and 3 only, the first order being its capacitances). capacitance, when given, is the
+    whole matrix dq_i/dv_j of the inner gate, drain and source, rows and columns in that order, which
+    then stands for the five capacitances and the delay; without it the matrix is built from them."""
     gm: float = 0.0
     gds: float = 0.0
     gmb: float = 0.0
@@ -55,6 +58,8 @@ class SmallSignal:
     rg: float = 0.0
     noise: float = 0.0
     taylor: dict = field(default_factory=dict)
+    charges: dict = field(default_factory=dict)
+    capacitance: tuple = ()
 
 
 @dataclass
@@ -112,7 +117,9 @@ def _coil_terminal(net):
 
 class HalfCircuit:
     """Nodal equations of the p side at one frequency. The n side's voltages are sign times the p side's,
-    so sign is -1 for the differential and +1 for the common-mode half circuit."""
+    so sign is -1 for the differential and +1 for the common-mode half circuit. A net shared by both
+    sides (the bias network) is zero in the differential half circuit, and in the common-mode half
+    circuit its row takes the currents of both sides."""
 
     def __init__(self, sign, omega):
         self.sign = sign
@@ -121,28 +128,30 @@ class HalfCircuit:
         self.entries = []
 
     def _column(self, where):
-        if where is None:
+        if where is None or (where[1] == SHARED and self.sign == DM):
             return None
         node, side = where
         index = self.nodes.setdefault(node, len(self.nodes))
-        return index, (1 if side == "p" else self.sign)
+        return index, (self.sign if side == "n" else 1)
 
-    def current(self, a, b, controls):
-        """A branch current from a to b equal to the sum of coefficient times voltage over the controls."""
+    def current(self, a, b, controls, weight=1):
+        """A branch current from a to b equal to the sum of coefficient times voltage over the controls.
+        A shared node's row counts it weight times, for the twins that the element stands for."""
         for row, direction in ((a, 1), (b, -1)):
-            if row is None or row[1] != "p":
+            if row is None or row[1] == "n" or self._column(row) is None:
                 continue
             index, _ = self._column(row)
+            scale = direction * (weight if row[1] == SHARED else 1)
             for where, value in controls:
                 column = self._column(where)
                 if column is not None:
-                    self.entries.append((index, column[0], direction * value * column[1]))
+                    self.entries.append((index, column[0], scale * value * column[1]))
 
-    def admittance(self, a, b, value):
-        self.current(a, b, [(a, value), (b, -value)])
+    def admittance(self, a, b, value, weight=1):
+        self.current(a, b, [(a, value), (b, -value)], weight)
 
-    def capacitor(self, a, b, farads):
-        self.admittance(a, b, 1j * self.omega * farads)
+    def capacitor(self, a, b, farads, weight=1):
+        self.admittance(a, b, 1j * self.omega * farads, weight)
 
     def matrix(self):
         size = len(self.nodes)
@@ -196,26 +205,38 @@ def half_circuit(parameters, frequency, sign, source=True):
     circuit.capacitor(("out", "p"), None, parameters.load)
 
     for resistor in parameters.resistors:
-        circuit.admittance(resistor.a, resistor.b, 1 / resistor.resistance)
-        circuit.capacitor(resistor.a, None, resistor.shunt[0])
-        circuit.capacitor(resistor.b, None, resistor.shunt[1])
+        weight = copies(resistor.a, resistor.b)
+        circuit.admittance(resistor.a, resistor.b, 1 / resistor.resistance, weight)
+        circuit.capacitor(resistor.a, None, resistor.shunt[0], weight)
+        circuit.capacitor(resistor.b, None, resistor.shunt[1], weight)
     for capacitor in parameters.capacitors:
-        circuit.capacitor(capacitor.a, capacitor.b, capacitor.capacitance)
+        circuit.capacitor(capacitor.a, capacitor.b, capacitor.capacitance, copies(capacitor.a, capacitor.b))
 
     for device in parameters.transistors:
+        weight = copies(device.d, device.g, device.s)
         gate = inner_gate(device)
         if gate != device.g:
-            circuit.admittance(device.g, gate, 1 / device.rg)
-        circuit.capacitor(gate, device.s, device.cgs)
-        circuit.capacitor(gate, device.d, device.cgd)
-        circuit.capacitor(gate, None, device.cgb)
-        circuit.capacitor(device.d, None, device.cdb)
-        circuit.capacitor(device.s, None, device.csb)
-        # channel current from drain to source, the bulk at ac ground
-        gm = device.gm * np.exp(-1j * omega * device.tau)
-        circuit.current(device.d, device.s, [(gate, gm), (device.s, -gm - device.gds - device.gmb),
-                                             (device.d, device.gds)])
+            circuit.admittance(device.g, gate, 1 / device.rg, weight)
+        # conductances at DC and the capacitance matrix: the current into each terminal
+        terminals = (gate, device.d, device.s)
+        conductance = np.array([[0.0, 0.0, 0.0],
+                                [device.gm, device.gds, -device.gm - device.gds - device.gmb],
+                                [-device.gm, -device.gds, device.gm + device.gds + device.gmb]])
+        admittance = conductance + 1j * omega * capacitance_matrix(device)
+        for row, where in enumerate(terminals):
+            circuit.current(where, None, list(zip(terminals, admittance[row])), weight)
     return circuit
+
+
+def capacitance_matrix(device):
+    """dq_i/dv_j of inner gate, drain and source: the measured matrix, or one built from the five
+    capacitances with the delay as the transcapacitance gm tau of the drain current."""
+    if len(device.capacitance):
+        return np.asarray(device.capacitance)
+    delay = device.gm * device.tau
+    return np.array([[device.cgs + device.cgd + device.cgb, -device.cgd, -device.cgs],
+                     [-device.cgd - delay, device.cgd + device.cdb, delay],
+                     [-device.cgs + delay, 0.0, device.cgs + device.csb - delay]])
 
 
 def inner_gate(device):
@@ -254,15 +275,14 @@ def noise_figure_db(parameters, frequency):
     kt = BOLTZMANN * (parameters.temperature + 273.15)
 
     def transfer(where):
-        if where is None:
+        if where is None or where[1] == SHARED:
             return 0.0
         node, side = where
         return (1 if side == "p" else -1) * z[out, circuit.nodes[node]]
 
     def power(a, b, density):
-        # an element with both ends on the p side has an n-side twin of its own; one that crosses is single
-        twins = 1 if any(end and end[1] == "n" for end in (a, b)) else 2
-        return twins * abs(transfer(a) - transfer(b)) ** 2 * density
+        # an element on the p side has an n-side twin of its own; one that crosses is single
+        return copies(a, b) * abs(transfer(a) - transfer(b)) ** 2 * density
 
     # the source: half its emf on each side, so the differential output is twice the p side's
     source = abs(z[out, circuit.nodes["pin"]] * 2 / parameters.source_ohms) ** 2 \
@@ -281,37 +301,73 @@ def noise_figure_db(parameters, frequency):
 
 # third-order intercept
 
-MONOMIALS = {order: [(m, order - m) for m in range(order + 1)] for order in (2, 3)}
+MONOMIALS = {order: [(m, n, order - m - n) for m in range(order + 1) for n in range(order + 1 - m)] for order in (2, 3)}
+CONTROLS = ("vgs", "vds", "vbs")
 
 
-def _one_side(device):
-    return device.d is not None and all(where is None or where[1] == "p" for where in (device.d, device.g, device.s))
+def _crosses(device):
+    """A channel from one side to the other, such as the tank shunt switch."""
+    return {where[1] for where in (device.d, device.s) if where} >= {"p", "n"}
+
+
+def _value(where, voltages):
+    if where is None:
+        return 0.0
+    node, side = where
+    sign = voltages["_sign"]
+    if side == SHARED and sign == DM:
+        return 0.0
+    return voltages.get(node, 0.0) * (sign if side == "n" else 1)
 
 
 def _controls(device, voltages):
-    """Gate-source and drain-source voltages of a device from node voltages of the p side."""
-    def value(where):
-        if where is None:
-            return 0.0
-        return voltages[where[0]] * (1 if where[1] == "p" else voltages["_sign"])
-    gate = value(inner_gate(device))
-    source = value(device.s)
-    return gate - source, value(device.d) - source
+    """Gate-source, drain-source and bulk-source voltages of a device from node voltages of the p side,
+    the bulk at ac ground."""
+    source = _value(device.s, voltages)
+    return _value(inner_gate(device), voltages) - source, _value(device.d, voltages) - source, -source
 
 
-def _solve_source(parameters, frequency, sign, device_currents):
-    """Node voltages driven by nonlinear drain currents alone, source emf off."""
-    circuit = half_circuit(parameters, frequency, sign)
+def _injections(sign, currents):
+    """Currents into the half circuit's nodes, from currents into nodes of the whole circuit given as
+    (device, terminal, current). A device with a twin on the n side stands for both: at a shared node
+    it counts twice, and at an n-side node it stands for its twin's current at the p-side node, which
+    the product's symmetry gives as sign times its own. A channel that crosses between the sides is
+    single, and the half circuit takes the part of its two currents that has the product's symmetry."""
     injections = {}
-    for device, current in device_currents:
-        # the drain current leaves the drain node and enters the source node
-        for where, direction in ((device.d, -1), (device.s, 1)):
-            if where is not None and where[1] == "p":
-                injections[where[0]] = injections.get(where[0], 0) + direction * current
+    for device, where, current in currents:
+        if where is None:
+            continue
+        node, side = where
+        if side == SHARED:
+            if sign == DM:
+                continue
+            value = copies(device.d, device.g, device.s) * current
+        elif _crosses(device):
+            value = current / 2 if side == "p" else sign * current / 2
+        else:
+            value = current if side == "p" else sign * current
+        injections[node] = injections.get(node, 0) + value
+    return injections
+
+
+def _solve_source(parameters, frequency, sign, currents):
+    """Node voltages driven by nonlinear currents alone, source emf off."""
+    circuit = half_circuit(parameters, frequency, sign)
     fixed = {"pin": 0.0} if sign == CM else {}
-    voltages = circuit.solve(injections, fixed)
+    voltages = circuit.solve(_injections(sign, currents), fixed)
     voltages["_sign"] = sign
     return voltages
+
+
+def _terminal_currents(device, frequency, channel, charges):
+    """Currents into the nodes at one product frequency: the channel current leaves the drain node and
+    enters the source node, and each terminal's charge draws j omega q from its node."""
+    omega = 2 * math.pi * frequency
+    currents = [(device, device.d, -channel), (device, device.s, channel)]
+    for name, charge in charges.items():
+        where = inner_gate(device) if name == "g" else getattr(device, name)
+        currents.append((device, where, -1j * omega * charge))
+    return currents
 
 
 def first_order(parameters, frequency):
@@ -324,11 +380,11 @@ def first_order(parameters, frequency):
 
 def _products(series, order, kernel):
     """Sum over the monomials of one order of coefficient times the symmetrised product, where kernel
-    holds (vgs, vds) for each slot."""
+    holds (vgs, vds, vbs) for each slot."""
     total = 0.0
-    for m, n in MONOMIALS[order]:
-        factors = [[slot[0] for slot in kernel]] * m + [[slot[1] for slot in kernel]] * n
-        total += series.get((m, n), 0.0) * _symmetric(factors)
+    for powers in MONOMIALS[order]:
+        variables = [variable for variable, power in enumerate(powers) for _ in range(power)]
+        total += series.get(powers, 0.0) * _symmetric([[slot[variable] for slot in kernel] for variable in variables])
     return total
 
 
@@ -345,14 +401,32 @@ def _symmetric(factors):
     return total / len(orders)
 
 
-def intercept(parameters, low, high):
-    """Third-order intercept at the source, available power of one tone in dBm, for the product at 2 low - high
-    set against the tone at low.
-    The first-order response is differential, the second-order products are common mode, and the third-order
-    product is differential again."""
-    # a device that crosses to the n side (the tank shunt switch) is taken as linear
-    devices = [device for device in parameters.transistors if device.taylor and _one_side(device)]
+def _mixed(series, kernel, second):
+    """Third-order current of the second-order terms, each mixing a first-order control of one slot
+    with the second-order control of the other two. second maps a pair of slots to its controls."""
+    total = 0.0
+    for powers in MONOMIALS[2]:
+        coefficient = series.get(powers, 0.0)
+        if not coefficient:
+            continue
+        variables = [variable for variable, power in enumerate(powers) for _ in range(power)]
+        for single, pair in ((2, (0, 1)), (1, (0, 2)), (0, (1, 2))):
+            if pair not in second:
+                continue
+            one, two = kernel[single], second[pair]
+            total += coefficient * (one[variables[0]] * two[variables[1]] + two[variables[0]] * one[variables[1]]) / 3
+    return total
+
+
+def _third_order(parameters, low, high):
+    """The fundamental at the output, and the third-order currents of each device at 2 low - high, in
+    parts: its own cubic terms, and its second-order terms mixing with the second-order voltage of each
+    node at the sum or the difference frequency, each for the channel current and for the charges. The
+    first-order response is differential, the second-order products are common mode, and the
+    third-order product is differential again."""
+    devices = [device for device in parameters.transistors if device.taylor or device.charges]
     slots = [low, low, -high]
+    product = 2 * low - high
 
     # first order at each tone
     first = {frequency: first_order(parameters, frequency) for frequency in (low, -high)}
@@ -360,37 +434,55 @@ def intercept(parameters, low, high):
 
     # second order at the sum and the difference, both common mode
     def second(fa, fb):
-        currents = [(device, _products(device.taylor, 2, [u1[fa][index], u1[fb][index]]))
-                    for index, device in enumerate(devices)]
-        voltages = _solve_source(parameters, fa + fb, CM, currents)
-        return [_controls(device, voltages) for device in devices]
+        currents = []
+        for index, device in enumerate(devices):
+            kernel = [u1[fa][index], u1[fb][index]]
+            charges = {name: _products(series, 2, kernel) for name, series in device.charges.items()}
+            currents += _terminal_currents(device, fa + fb, _products(device.taylor, 2, kernel), charges)
+        return _solve_source(parameters, fa + fb, CM, currents)
 
     # slots 0 and 1 hold the same tone, so their pairs with slot 2 share one solution
-    difference = second(low, -high)
-    u2 = {(0, 1): second(low, low), (0, 2): difference, (1, 2): difference}
+    solutions = {"sum": second(low, low), "difference": second(low, -high)}
+    pairs = {"sum": [(0, 1)], "difference": [(0, 2), (1, 2)]}
 
-    # third order at 2 low - high
-    currents = []
+    parts = []
     for index, device in enumerate(devices):
-        series = device.taylor
         kernel = [u1[frequency][index] for frequency in slots]
-        total = _products(series, 3, kernel)
-        # a second-order coefficient mixes each first-order term with the second-order term of the other two slots
-        for m, n in MONOMIALS[2]:
-            coefficient = series.get((m, n), 0.0)
-            if not coefficient:
-                continue
-            variables = [0] * m + [1] * n
-            mixed = 0.0
-            for single, pair in ((2, (0, 1)), (1, (0, 2)), (0, (1, 2))):
-                one, two = kernel[single], u2[pair][index]
-                mixed += one[variables[0]] * two[variables[1]] + two[variables[0]] * one[variables[1]]
-            total += coefficient * mixed / 3
-        currents.append((device, total))
-    voltages = _solve_source(parameters, 2 * low - high, DM, currents)
+        # a node's second-order voltage reaches a device only through its own terminals
+        nodes = sorted({where[0] for where in (inner_gate(device), device.d, device.s) if where})
 
-    fundamental = abs(2 * first[low]["out"])
-    third = abs(2 * voltages["out"])
+        def add(part, order):
+            parts.append((device, part, "channel", _terminal_currents(device, product, order(device.taylor), {})))
+            if device.charges:
+                charges = {name: order(series) for name, series in device.charges.items()}
+                parts.append((device, part, "charge", _terminal_currents(device, product, 0.0, charges)))
+
+        add("own", lambda series: _products(series, 3, kernel))
+        for name, voltages in solutions.items():
+            for node in nodes:
+                controls = _controls(device, {node: voltages[node], "_sign": CM})
+                second_order = {pair: controls for pair in pairs[name]}
+                add((name, node), lambda series: _mixed(series, kernel, second_order))
+    return abs(2 * first[low]["out"]), parts
+
+
+def _outputs(parameters, frequency, groups):
+    """The differential output of each group of nonlinear currents, source emf off, all from the
+    output row of one inverse of the differential half circuit."""
+    circuit = half_circuit(parameters, frequency, DM)
+    try:
+        row = circuit.impedances()[circuit.nodes["out"]]
+    except np.linalg.LinAlgError:
+        raise MeasureError("the half circuit is singular") from None
+    return [2 * sum(row[circuit.nodes[node]] * value for node, value in _injections(DM, currents).items())
+            for currents in groups]
+
+
+def intercept(parameters, low, high):
+    """Third-order intercept at the source, available power of one tone in dBm, for the product at 2 low - high
+    set against the tone at low."""
+    fundamental, parts = _third_order(parameters, low, high)
+    third = abs(_outputs(parameters, 2 * low - high, [[current for *_, currents in parts for current in currents]])[0])
     if third == 0:
         raise MeasureError("no third-order product at the output")
     amplitude_squared = 4 / 3 * fundamental / third
@@ -401,3 +493,21 @@ def intercept(parameters, low, high):
 def iip3_dbm(parameters, low=1.95e9, high=2.05e9):
     """The lower of the intercepts of the two third-order products."""
     return min(intercept(parameters, low, high), intercept(parameters, high, low))
+
+
+def breakdown(parameters, low, high):
+    """Each part of the third-order product at 2 low - high at the output, as (device, part, kind, share,
+    level): kind is channel or charge, share is the part's projection on the whole product, so the
+    shares add up to 1, and level is its magnitude over the whole product in dB."""
+    _, parts = _third_order(parameters, low, high)
+    outputs = _outputs(parameters, 2 * low - high, [currents for *_, currents in parts])
+    total = sum(outputs)
+    if total == 0:
+        raise MeasureError("no third-order product at the output")
+    rows = []
+    for (device, part, kind, _), output in zip(parts, outputs):
+        if output == 0:
+            continue
+        ratio = output / total
+        rows.append((device, part, kind, ratio.real, 20 * math.log10(abs(ratio))))
+    return rows

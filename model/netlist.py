@@ -1,3 +1,4 @@
+import itertools
 import re
 from dataclasses import dataclass
 
@@ -18,6 +19,8 @@ ROLES = [
     ("sh", re.compile(r"(^|[._])sh([pn])$")),
 ]
 NODES = [role for role, _ in ROLES]
+SUPPLIES = ("vdd", "vss")
+SHARED = "c"
 MOS = re.compile(r"(^|_)([np])mos$")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -36,6 +39,15 @@ def role(net):
         if match:
             return node, match.groups()[-1]
     return None
+
+
+def terminal(net, shared):
+    """(node, side) of a net: a signal net's role, (net, 'c') for a net of the bias network shared by
+    both sides, or None for a net at ac ground."""
+    found = role(net)
+    if found is None and net in shared:
+        return net, SHARED
+    return found
 
 
 @dataclass
@@ -68,12 +80,6 @@ def flatten(text):
     return elements
 
 
-def signal_elements(elements):
-    """The elements seen from the p side, each with a net on the p side."""
-    return [element for element in elements
-            if any(found and found[1] == "p" for found in map(role, element.nets))]
-
-
 def check_sides(elements):
     """Both sides must carry the same signal nets, or the half circuit means nothing."""
     found = {"p": set(), "n": set()}
@@ -87,3 +93,69 @@ def check_sides(elements):
     missing = [node for node in NODES if node not in found["p"]]
     if missing:
         raise MeasureError(f"no net found for node {' '.join(missing)}")
+
+
+def _resistive_ends(element):
+    if element.kind in ("r", "rppd"):
+        return element.nets[:2]
+    if element.kind == "mos":
+        return [element.nets[0], element.nets[2]]
+    return []
+
+
+def bias_network(elements):
+    """Nets that carry the bias to both sides: reached from the signal nets of each side through
+    resistors and MOS channels, up to and including the first net that holds a kit capacitor to a
+    supply (a reservoir). Such a net is a common-mode node, fed by the currents of both sides."""
+    reservoirs = set()
+    for element in elements:
+        if element.kind == "cap_cmim":
+            a, b = element.nets[:2]
+            reservoirs |= {net for net, other in ((a, b), (b, a)) if other in SUPPLIES and net not in SUPPLIES}
+    links = {}
+    for element in elements:
+        for a, b in itertools.permutations(_resistive_ends(element), 2):
+            links.setdefault(a, set()).add(b)
+
+    reached = {}
+    for side in "pn":
+        frontier = [net for net in links if (role(net) or ("", ""))[1] == side]
+        seen = set()
+        while frontier:
+            net = frontier.pop()
+            for other in links.get(net, ()):
+                if other in seen or other in SUPPLIES or role(other):
+                    continue
+                seen.add(other)
+                if other not in reservoirs:
+                    frontier.append(other)
+        reached[side] = seen
+    lone = reached["p"] ^ reached["n"]
+    if lone:
+        raise MeasureError(f"bias nets reached from one side only: {' '.join(sorted(lone))}")
+    return reached["p"]
+
+
+def copies(*terminals):
+    """How many elements of the whole circuit one element of the half circuit stands for, at a
+    shared node: an element on the p side has its twin on the n side, one that crosses or that lies
+    on the shared nets alone is single."""
+    sides = {where[1] for where in terminals if where}
+    return 2 if "p" in sides and "n" not in sides else 1
+
+
+def model_elements(elements, shared):
+    """The elements of the half circuit: those with a net on the p side or on the shared bias nets.
+    An n-side element that reaches a shared net is the twin of a p-side one and is left out, and a
+    resistor or channel that runs beyond a reservoir to a net outside the network is left out with
+    what lies there."""
+    inside = set(shared) | set(SUPPLIES)
+    chosen = []
+    for element in elements:
+        sides = {where[1] for where in (terminal(net, shared) for net in element.nets) if where}
+        if "p" not in sides and (SHARED not in sides or "n" in sides):
+            continue
+        if "p" not in sides and any(net not in inside for net in _resistive_ends(element)):
+            continue
+        chosen.append(element)
+    return chosen
