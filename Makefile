@@ -39,8 +39,9 @@ crossings: $(PYTHON) layout
 model: $(PYTHON) layout
 	signoff sim $(CONFIG) model --corner tt
 
-# two-tone transients on the schematic, beside the model on the same schematic
-twotone: $(PYTHON)
+# two-tone transients on the extracted core at every corner in both modes and at two tone spacings,
+# and on the schematic at tt, each beside the model on the same netlist; about an hour on 8 cores
+twotone: $(PYTHON) layout
 	$(PYTHON) bench/twotone.py
 
 # the two-tone spectrum comes from the record of make twotone, which must be there

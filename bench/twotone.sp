@@ -1,4 +1,4 @@
-* lna two-tone intermodulation at 1.95 and 2.05 GHz
+* lna two-tone intermodulation
 .include fixture.spice
 .include ../circuit/lna.spice
 
@@ -12,9 +12,9 @@ vmode hgb 0 {vdd*(1-highgain)}
 xdrive hg hgb vdd 0 sg13g2_inv_1
 
 * -30 dBm available in each tone from the 100 ohm source at 290 K
-.param tone=28.2843m
-vlow src mid sin(0 {tone} 1.95e9)
-vhigh mid 0 sin(0 {tone} 2.05e9)
+.param tone=28.2843m low=1.95e9 high=2.05e9
+vlow src mid sin(0 {tone} {low})
+vhigh mid 0 sin(0 {tone} {high})
 rsource src single 100 temp=16.85
 xbalun single inp inn 0 balun
 
@@ -22,22 +22,27 @@ xdut inp inn outp outn hg iref vdd 0 lna
 cloadp outp 0 150f
 cloadn outn 0 150f
 
-* largest time step, 1 ps, halved to show that the figure holds
-.param maxstep=1p
+* record window and largest time step. signoff refuses a parameter that only the
+* control section uses, so these reach it through .csparam
+.param maxstep=1p start=40n stop=60n
 .csparam tmax={maxstep}
+.csparam tstart={start-10p}
+.csparam tstop={stop}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(src) v(inp) v(inn) v(outp) v(outn)
-* the start-up of the input network and the tank falls under 1e-4 of the output within 4 ns at
-* tt and slow_cold in both modes, so 10 ns is left to settle. The 20 ns record then holds two
-* periods of the tone spacing and whole periods of each tone. It begins 10 ps early because
-* ngspice stores its first point one step after tstart.
-tran 1p 30n 9.99n $&tmax
+* the bias probes sit on nets of the core's own level, since the extracted netlist keeps no inner names
+save v(src) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.vcas) v(xdut.xcore.vcasb) v(iref)
+* ngspice stores the first point one step after tstart, so the record starts 10 ps early
+tran 1p $&tstop $&tstart $&tmax
 let emf = v(src)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-wrdata twotone.data emf vin vout
+let vx = (v(xdut.xcore.xp) + v(xdut.xcore.xn)) / 2
+let vcas = v(xdut.xcore.vcas)
+let vcasb = v(xdut.xcore.vcasb)
+let vb = v(iref)
+wrdata twotone.data emf vin vout vx vcas vcasb vb
 .endc
 .end

@@ -17,7 +17,7 @@ def sample_times(stop):
     return time[time <= stop * (1 + 1e-12)]
 
 
-def write_twotone(write_wrdata, folder, output, stop=23e-9, settle=3e-9, drop=()):
+def write_twotone(write_wrdata, folder, output, stop=23e-9, settle=3e-9, drop=(), bias=None):
     time = sample_times(stop)
     emf = EMF * (np.cos(2 * np.pi * LOW * time + 0.4) + np.cos(2 * np.pi * HIGH * time + 1.1))
     vin = emf / 2
@@ -28,6 +28,8 @@ def write_twotone(write_wrdata, folder, output, stop=23e-9, settle=3e-9, drop=()
     vout[early] += 0.3 * np.sin(2 * np.pi * (2 * LOW - HIGH) * time[early])
 
     vectors = {"emf": emf, "vin": vin, "vout": vout}
+    for name, shape in (bias or {}).items():
+        vectors[name] = shape(time)
     for name in drop:
         del vectors[name]
     return write_wrdata(folder / "twotone.data", "time", time, vectors)
@@ -130,3 +132,66 @@ def test_nan_fails(tmp_path, write_wrdata, run_measure, garble):
     path = write_twotone(write_wrdata, tmp_path, cubic(GAIN, -40.0))
     garble(path, 7000, lambda line: " ".join(line.split()[:3] + ["nan"]))
     assert "vout is nan" in run_measure("twotone", tmp_path, *OPTIONS).reason
+
+
+# settling: the record holds two periods of the 100 MHz spacing, 3 to 13 ns and 13 to 23 ns
+BIAS = ["--bias", "vx,vcas"]
+SPLIT = 13e-9
+
+
+def ramp(volts_per_second):
+    return lambda time: 0.6 + volts_per_second * time
+
+
+@pytest.mark.parametrize("first, second", [(1e6, -3e6), (-3e6, 1e6)], ids=["larger_second", "larger_first"])
+def test_bias_drift(tmp_path, write_wrdata, run_measure, first, second):
+    # a ramp moves the mean by its slope times one period, 10 ns: 10 mV and 30 mV
+    write_twotone(write_wrdata, tmp_path, cubic(GAIN, -40.0), bias={"vx": ramp(first), "vcas": ramp(second)})
+    figures = run_measure("twotone", tmp_path, *OPTIONS, *BIAS).figures
+    assert figures["bias_drift_mv"] == pytest.approx(30.0, rel=0.01)
+    # one period on samples 2 and 3 ps apart resolves the intercept to a few hundredths of a dB
+    assert figures["iip3_drift_db"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("early, late", [(2e-5, 4e-5), (4e-5, 2e-5)], ids=["growing", "shrinking"])
+def test_iip3_drift(tmp_path, write_wrdata, run_measure, early, late):
+    # the lower product steps at the boundary of the two periods, the upper stays far below it
+    def output(vin, time):
+        amplitude = np.where(time < SPLIT, early, late)
+        return (GAIN * vin + amplitude * np.cos(2 * np.pi * (2 * LOW - HIGH) * time + 0.2)
+                + 1e-6 * np.cos(2 * np.pi * (2 * HIGH - LOW) * time + 0.9))
+
+    write_twotone(write_wrdata, tmp_path, output, bias={"vx": ramp(0.0), "vcas": ramp(0.0)})
+    figures = run_measure("twotone", tmp_path, *OPTIONS, *BIAS).figures
+    assert figures["iip3_drift_db"] == pytest.approx(10 * math.log10(early / late), abs=0.05)
+    assert figures["bias_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_even_order_products_do_not_leak_into_one_period(tmp_path, write_wrdata, run_measure):
+    # one period of the spacing holds half cycles of the even-order products against the third-order
+    # ones, so a plain transform there would read these as a change of the intercept
+    def output(vin, time):
+        even = 2e-3 + 1e-3 * np.cos(2 * np.pi * (HIGH - LOW) * time + 0.3) \
+            + 5e-4 * np.cos(2 * np.pi * (LOW + HIGH) * time + 1.3)
+        return cubic(GAIN, -40.0)(vin, time) + even
+
+    write_twotone(write_wrdata, tmp_path, output, bias={"vx": ramp(0.0), "vcas": ramp(0.0)})
+    figures = run_measure("twotone", tmp_path, *OPTIONS, *BIAS).figures
+    assert figures["iip3_drift_db"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_one_period_fails_settling(tmp_path, write_wrdata, run_measure):
+    write_twotone(write_wrdata, tmp_path, cubic(GAIN, -40.0), stop=16e-9, settle=3e-9,
+                  bias={"vx": ramp(0.0), "vcas": ramp(0.0)})
+    assert "two are needed" in run_measure("twotone", tmp_path, *OPTIONS, *BIAS).reason
+
+
+def test_missing_bias_vector_fails(tmp_path, write_wrdata, run_measure):
+    write_twotone(write_wrdata, tmp_path, cubic(GAIN, -40.0), bias={"vx": ramp(0.0)})
+    assert "vector vcas missing" in run_measure("twotone", tmp_path, *OPTIONS, *BIAS).reason
+
+
+@pytest.mark.parametrize("text", ["vx,,vcas", "vx,vx", ""])
+def test_bad_bias_fails(tmp_path, write_wrdata, run_measure, text):
+    write_twotone(write_wrdata, tmp_path, cubic(GAIN, -40.0), bias={"vx": ramp(0.0), "vcas": ramp(0.0)})
+    assert "--bias" in run_measure("twotone", tmp_path, *OPTIONS, "--bias", text).reason
