@@ -29,10 +29,10 @@ LOG = Path("build/plots/sim.log")
 OUTPUT = ROOT / "doc"
 BENCHES = ("ac", "noise", "sparam", "model")
 
-# the two-tone record of make twotone, on the schematic, and the model beside it
+# the two-tone record of make twotone, on the extracted core in the low-current mode at tt, and the model beside it
 TWOTONE = Path("build/twotone")
-TWOTONE_CASE = "lg_tt"
-TWOTONE_RUN = TWOTONE / "runs" / "lg_tt_0.5ps" / "spec" / "twotone"
+TWOTONE_CASE = {"view": "extracted", "corner": "tt", "spacing": "wide", "mode": "lg"}
+TWOTONE_RUN = TWOTONE / "runs" / "extracted_tt_lg_wide_1ps" / "spec" / "twotone"
 TONES = (1.95e9, 2.05e9)
 CORNER = "tt"
 SOURCE_OHMS = 100.0
@@ -92,7 +92,32 @@ def run_title(folder):
     folder = Path(folder)
     if folder.parent.parent.name != "spec":
         raise MeasureError(f"{folder}: not a run folder (.../spec/BENCH/CORNER)")
-    return f"{netlist_kind(folder)}, {folder.name}, signoff sim {folder.parent.name}"
+    return f"{netlist_kind(folder)}, {corner_settings(folder.name)}, signoff sim {folder.parent.name}"
+
+
+# settings that a figure's caption gives, left out of its title
+CAPTION_SETTINGS = ("low", "high", "start", "stop")
+
+
+def corner_settings(name):
+    """The corner and its settings from a run folder's name (tt_highgain_0.0_maxstep_1e-12), as
+    tt highgain=0 maxstep=1e-12, without the settings that the caption gives."""
+    corner, *words = name.split("_")
+    # a corner's own name may hold an underscore (slow_cold), and a setting comes as a name and a value
+    while words and words[0] in ("cold", "hot", "low", "high") and len(words) % 2:
+        corner = f"{corner}_{words.pop(0)}"
+    if len(words) % 2:
+        return name
+    settings = []
+    for key, value in zip(words[::2], words[1::2]):
+        if key in CAPTION_SETTINGS:
+            continue
+        try:
+            value = f"{float(value):g}"
+        except ValueError:
+            pass
+        settings.append(f"{key}={value}")
+    return " ".join([corner, *settings])
 
 
 # limits
@@ -445,7 +470,7 @@ def twotone_record(folder, comparison):
     folder = Path(folder)
     table = read_table(folder, "twotone.data", "time")
     low, high = TONES
-    grid = twotone.record_grid(table, high - low, 2 * high - low)
+    grid = twotone.record_grid(table, TONES)
     samples = np.interp(grid, table.scale, table.real("vout"))
     amplitude = 2 * np.abs(np.fft.rfft(samples)) / len(grid)
     frequency = np.arange(len(amplitude)) / (len(grid) * (grid[1] - grid[0]))
@@ -462,9 +487,10 @@ def twotone_record(folder, comparison):
     if not comparison.is_file():
         raise MeasureError(f"{comparison}: file missing, run make twotone first")
     with open(comparison, newline="") as handle:
-        rows = [row for row in csv.DictReader(handle) if row.get("case") == TWOTONE_CASE]
+        rows = [row for row in csv.DictReader(handle) if all(row.get(key) == value for key, value in TWOTONE_CASE.items())]
+    case = " ".join(TWOTONE_CASE.values())
     if len(rows) != 1 or rows[0].get("outcome") not in ("agrees", "apart"):
-        raise MeasureError(f"{comparison}: no model figure for {TWOTONE_CASE}")
+        raise MeasureError(f"{comparison}: no model figure for {case}")
     try:
         model = float(rows[0]["model_dbm"])
     except ValueError:

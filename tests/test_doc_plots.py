@@ -76,7 +76,8 @@ def fake_run(root, write_wrdata, cells=EXTRACTED):
     write_wrdata(folder / "twotone.data", "time", time,
                  {"emf": 0.0283 * tones, "vin": 0.02 * tones, "vout": 0.1 * tones + 1e-5 * products})
     (root / "comparison.csv").write_text(
-        "case,corner,transient_dbm,model_dbm,difference_db,outcome\nlg_tt,tt,6.2,6.5,+0.3,agrees\n")
+        "view,corner,spacing,mode,transient_dbm,model_dbm,difference_db,outcome\n"
+        "extracted,tt,wide,hg,5.2,5.5,+0.3,agrees\nextracted,tt,wide,lg,6.2,6.5,+0.3,agrees\n")
     folders["twotone"] = folder
     return folders
 
@@ -363,3 +364,21 @@ def test_two_tone_spectrum_holds_the_record(tmp_path, write_wrdata):
     level = dict(zip(np.round(table.scale / 1e6), table.real("vout")))
     assert level[1950] == pytest.approx(0.1, rel=1e-3) and level[2150] == pytest.approx(1e-5, rel=0.1)
     assert "iip3_dbm" in plots.read_figures(figures)
+
+
+def test_two_tone_comparison_without_its_case_fails(tmp_path, write_wrdata):
+    fake_run(tmp_path / "run", write_wrdata)
+    comparison = tmp_path / "run" / "comparison.csv"
+    comparison.write_text(comparison.read_text().replace("extracted,tt,wide,lg", "extracted,tt,close,lg"))
+    with pytest.raises(MeasureError, match="no model figure for extracted tt wide lg"):
+        plot_fake(tmp_path / "run", tmp_path)
+
+
+@pytest.mark.parametrize("name, shown", [
+    ("tt", "tt"),
+    ("slow_cold", "slow_cold"),
+    ("tt_high_2050000000.0_highgain_0.0_low_1950000000.0_maxstep_1e-12_stop_60n", "tt highgain=0 maxstep=1e-12"),
+    ("fast_cold_highgain_1.0_maxstep_5e-13", "fast_cold highgain=1 maxstep=5e-13"),
+])
+def test_a_title_names_the_corner_and_its_settings(name, shown):
+    assert plots.corner_settings(name) == shown
