@@ -116,6 +116,10 @@ corner and typical is tt. For a mismatch row they are the least and greatest of 
 fixed-seed samples at tt, and typical is their mean. For a 3-sigma row they are the mean less and
 plus three sigma of the same samples. The last column of each row says which of these applies.
 iip3_lg comes from the model, and the gain errors set the model against the extracted layout.
+These three rows of that run predate the model's mend (shared bias network, body terms,
+nonlinear charges, capacitance matrix); the model as it now stands reads iip3_lg at -0.58 dBm
+worst (slow_cold) and its gain within 0.025 dB of the extracted layout, as Linearity and Model
+give.
 
 .. include:: characteristics.rst
 
@@ -143,15 +147,12 @@ Curves
 
 .. figure:: lna_twotone.png
 
-   Output spectrum of the two-tone transient in low-current mode at -30 dBm a tone, schematic,
-   tt, 0.5 ps largest step.
+   Output spectrum of the two-tone transient in low-current mode at -30 dBm a tone, tones at 1.95
+   and 2.05 GHz, extracted layout, tt, 1 ps largest step.
 
-The curves were drawn by ``make plots`` (doc/plots.py) at commit ac570d0, from a ``signoff sim``
+The curves were drawn by ``make plots`` (doc/plots.py) at commit 8ffeef4, from a ``signoff sim``
 run of signoff/lna.toml at tt of the ac, noise, sparam and model benches on the extracted core,
-and from the record of ``make twotone`` on the schematic at the same commit. Each plot's title
-names its netlist and bench. They were not drawn again after the isolation of the cascode gate
-bias and the start-up mend, which moved no differential figure at tt by more than 0.01 dB but
-raised the common-mode K (see Stability). ``make touchstone`` writes the differential S-parameters of both
+and from the record of ``make twotone`` on the extracted core (the same commit). Each plot's title names its netlist, corner and bench. ``make touchstone`` writes the differential S-parameters of both
 modes at tt as build/touchstone/lna_hg.s2p and lna_lg.s2p (Touchstone 1.0, 100 ohm reference),
 for the next stage's designers.
 
@@ -195,12 +196,14 @@ Linearity
 ---------
 
 IIP3 is taken from the model at every corner, as the specification asks. The model is a
-third-order Volterra estimate from the Taylor coefficients of M1 and M3 up to the third order in
-Vgs and Vds, swept at each device's own operating point at the corner. The second-order products
-at 0.1 and 3.9 GHz are solved in the common-mode half circuit, in which each cascode gate follows
-its own source through Cc. The figures below were printed by the model bench in the sign-off run,
-on the devices of the extracted core at each corner, for tones at 1.95 and 2.05 GHz. Each is the
-lower of the intercepts of the two third-order products. The low-current row is the row iip3_lg.
+third-order Volterra estimate from the Taylor coefficients of every transistor's drain current and
+of its gate, drain and source charges up to the third order in Vgs, Vds and Vbs, swept at each
+device's own operating point at the corner. The second-order products at the sum and the
+difference of the tones are solved in the common-mode half circuit, which holds the bias network
+shared by both sides (the cascode gate taps, their 40 kohm chains and the reservoirs). The figures
+below were printed by the model bench on the devices of the extracted core at each corner (the
+model runs of the two-tone record, commit 8ffeef4). Each is the lower of the intercepts of the
+two third-order products. The low-current row for tones at 1.95 and 2.05 GHz is the row iip3_lg.
 
 .. list-table::
    :header-rows: 1
@@ -210,57 +213,94 @@ lower of the intercepts of the two third-order products. The low-current row is 
      - slow_cold
      - slow_hot
      - fast_cold
-   * - low current
-     - 6.06
-     - 0.01
-     - 0.12
-     - 6.15
-   * - high gain
-     - 5.70
-     - 0.30
-     - 0.66
-     - 8.76
+   * - low current, 1.95 and 2.05 GHz
+     - 8.07
+     - -0.58
+     - -0.50
+     - 9.79
+   * - high gain, 1.95 and 2.05 GHz
+     - 5.08
+     - 0.61
+     - 0.72
+     - 7.46
+   * - low current, 1.99 and 2.01 GHz
+     - 8.49
+     - -0.02
+     - 0.07
+     - 8.31
+   * - high gain, 1.99 and 2.01 GHz
+     - 5.86
+     - 1.16
+     - 1.29
+     - 8.43
 
-``make twotone`` runs a two-tone transient on the schematic at -30 dBm a tone, with the largest
-time step bounded at 1 ps and again at 0.5 ps, and the model bench on the same schematic at the
-same corners. The 20 ns record starts after 10 ns of settling and holds two periods of the 100 MHz
-tone spacing. The table is the record of ``make twotone`` (bench/twotone.toml, schematic) that was
-committed with 0b716b3, before the isolation of the cascode gate bias.
+``make twotone`` runs a two-tone transient at -30 dBm a tone on the extracted core at the four
+corners in both modes, for both pairs of tones, with the largest time step bounded at 1 ps, and
+on the schematic at tt, each beside the model bench on the same netlist. The extracted run at tt
+in low-current mode and both schematic runs are repeated at 0.5 ps. Each record holds two periods
+of the tone spacing (40 to 60 ns and 140 to 240 ns); each run prints how far its intercept and the
+means of node x, vcas, vcasb and vb move from the first period to the last. The table is that
+record, of commit 8ffeef4.
 
 .. list-table::
    :header-rows: 1
 
-   * - Case
-     - Transient, 1 ps
-     - Transient, 0.5 ps
-     - Model
-     - Model less transient
-   * - low current, tt
-     - 6.22 dBm
-     - 6.24 dBm
-     - 6.46 dBm
-     - +0.22 dB
-   * - low current, slow_cold
-     - -0.46 dBm
-     - -0.46 dBm
-     - -0.17 dBm
-     - +0.29 dB
-   * - high gain, tt
-     - 5.40 dBm
-     - 5.42 dBm
-     - 5.75 dBm
-     - +0.33 dB
+   * - Corner, tones
+     - Low current: transient, model (dBm)
+     - High gain: transient, model (dBm)
+     - Step: transient, model (dB)
+     - Largest drift over the record
+   * - tt, 1.95, 2.05 GHz
+     - 7.86, 8.07
+     - 5.05, 5.08
+     - 2.82, 2.99
+     - 0.01 dB, 0.02 mV
+   * - tt, 1.99, 2.01 GHz
+     - 8.06, 8.49
+     - 5.82, 5.86
+     - 2.24, 2.63
+     - 0.01 dB, 0.00 mV
+   * - slow_cold, 1.95, 2.05 GHz
+     - -0.72, -0.58
+     - 0.61, 0.61
+     - -1.33, -1.19
+     - 0.00 dB, 0.01 mV
+   * - slow_cold, 1.99, 2.01 GHz
+     - -0.17, -0.02
+     - 1.15, 1.16
+     - -1.32, -1.18
+     - 0.00 dB, 0.00 mV
+   * - slow_hot, 1.95, 2.05 GHz
+     - -0.58, -0.50
+     - 0.71, 0.72
+     - -1.30, -1.22
+     - 0.00 dB, 0.02 mV
+   * - slow_hot, 1.99, 2.01 GHz
+     - -0.02, 0.07
+     - 1.28, 1.29
+     - -1.30, -1.22
+     - 0.00 dB, 0.00 mV
+   * - fast_cold, 1.95, 2.05 GHz
+     - 9.52, 9.79
+     - 7.41, 7.46
+     - 2.11, 2.34
+     - 0.03 dB, 0.02 mV
+   * - fast_cold, 1.99, 2.01 GHz
+     - 7.88, 8.31
+     - 8.39, 8.43
+     - -0.51, -0.12
+     - 0.01 dB, 0.00 mV
+   * - tt, schematic, 1.95, 2.05 GHz
+     - 5.99, 6.14
+     - 5.38, 5.41
+     - 0.61, 0.72
+     - 0.00 dB, 0.01 mV
 
-Halving the step moves the transient's figure by 0.02 dB at most, and the model lies within the
-1 dB that ``make twotone`` holds it to. ``make twotone`` was not run again in full after the
-isolation. The 1 ps transient on the schematic of commit 8700678 read 6.02 dBm (low current, tt),
--0.56 dBm (low current, slow_cold) and 5.37 dBm (high gain, tt), so the model now lies 0.43, 0.39
-and 0.37 dB above it, because it takes the isolated bias taps as AC ground. No two-tone transient
-was run on the extracted core, because its RF fingers make a transient several times slower. In
-low-current mode the model read 6.06 dBm (tt) and 0.01 dBm (slow_cold) on the extracted core in
-the sign-off run, against 6.46 and -0.17 dBm on the schematic in the record of ``make twotone``.
-The low-current mode is therefore not more linear than high gain at slow_cold, slow_hot and
-fast_cold, which signoff/pending lists.
+The model lies within 0.43 dB of every transient, and its step between the modes within 0.39 dB
+of the transient's at every corner and at both spacings. Halving the step moved the extracted
+figure by 0.002 dB and the schematic's by 0.003 dB at most. The low-current mode is not more
+linear than high gain at slow_cold and slow_hot, on the model and on the transient alike, nor at
+fast_cold with the close tones, which signoff/pending lists.
 
 Stability
 ---------
@@ -369,9 +409,9 @@ Nothing is fitted to the amplifier's gain.
    * - next stage's 150 fF and the 100 ohm source
      - constants of the model, equal to the testbench's load and source
 
-The gains below were printed by the model bench in the sign-off run. The extracted layout's gain
-is that of the ac testbench, which the model bench runs on the same netlist. The rows
-model_gain_hg and model_gain_lg hold the difference.
+The gains below were printed by the model bench in the model runs of the two-tone record (commit
+8ffeef4, extracted). The extracted layout's gain is that of the ac testbench, which the model
+bench runs on the same netlist. The rows model_gain_hg and model_gain_lg hold the difference.
 
 .. list-table::
    :header-rows: 1
@@ -382,30 +422,30 @@ model_gain_hg and model_gain_lg hold the difference.
      - slow_hot
      - fast_cold
    * - high gain, model
-     - 17.70
-     - 17.99
-     - 17.74
-     - 17.22
+     - 17.652
+     - 17.940
+     - 17.688
+     - 17.168
    * - high gain, extracted layout
-     - 17.64
-     - 17.93
-     - 17.67
-     - 17.16
+     - 17.643
+     - 17.926
+     - 17.673
+     - 17.165
    * - low current, model
-     - 15.13
-     - 15.20
-     - 14.84
-     - 14.88
+     - 15.091
+     - 15.157
+     - 14.800
+     - 14.839
    * - low current, extracted layout
-     - 15.07
-     - 15.13
-     - 14.77
-     - 14.83
+     - 15.073
+     - 15.135
+     - 14.775
+     - 14.830
 
-In the same run the model's noise figure in high-gain mode at 2.0 GHz was 1.87 dB at tt against
-2.11 dB from .noise on the extracted core (row nf_hg), and 2.43 against 2.64 dB at slow_hot. It
-leaves out induced gate noise and read 0.21 to 0.27 dB under .noise at the four corners. No row
-holds it.
+In the same runs the model's noise figure in high-gain mode at 2.0 GHz was 1.87 dB at tt against
+2.11 dB from .noise on the extracted core (row nf_hg, sign-off run of bf05aba), and 2.44 against
+2.64 dB at slow_hot. It leaves out induced gate noise and reads 0.2 to 0.3 dB under .noise. No
+row holds it.
 
 Cross-coupling
 --------------
@@ -486,7 +526,8 @@ Verification
        fault (coupling drawn to its own side, caught by LVS)
      - yes, SIGNOFF PASS
    * - ``make twotone``
-     - the two-tone transient on the schematic beside the model
+     - the two-tone transients on the extracted core at four corners, both modes and two tone
+       spacings, and on the schematic at tt, beside the model
      - no, recorded above
    * - ``make crossings``
      - the crossings of supply, temperature and process

@@ -225,9 +225,302 @@ Two-tone testbench
 ------------------
 
 signoff refuses a deck parameter that is used only in the control section, so the two-tone
-deck carries its largest time step as ``.csparam tmax={maxstep}``. ngspice stores the first
-point one step after tstart, so the record starts 10 ps early to hold two whole periods of the
-100 MHz tone spacing.
+deck carries its largest time step, the start and the end of its record as ``.csparam``
+(``tmax``, ``tstart``, ``tstop``). ngspice stores the first point one step after tstart, so the
+record starts 10 ps early to hold whole periods of the tone spacing.
+
+The settings of ``make twotone`` and the reasons for them:
+
+- Largest time step 1 ps, about 500 points a period at 2 GHz. The sign-off benches' settings damp
+  a 2 GHz tone by about 0.3 dB. One extracted run and both schematic runs at tt are repeated at
+  0.5 ps, and the script fails if the intercept moves by more than 0.5 dB.
+- Integration and tolerances are those of every bench (``method=gear reltol=1e-4``). A scratch
+  copy of the deck with ``reltol=1e-6``, run at tt in high gain at -40 dBm a tone on the
+  extracted core of c20acb0 (scratch run), gave the same intercept to 0.001 dB.
+- The record holds two periods of the tone spacing, which is also one whole period of every mixing
+  product of the tones: 40 to 60 ns for tones at 1.95 and 2.05 GHz, and 140 to 240 ns for tones
+  at 1.99 and 2.01 GHz (see Close-tone record not settled).
+- Settling is shown in every run: the measurement prints the change of the intercept from the
+  first period of the spacing to the last, and the largest change of the mean of node x, vcas,
+  vcasb and vb over the same periods. ``make twotone`` fails a run whose intercept moves by more
+  than 0.1 dB or whose bias node moves by more than 1 mV.
+
+Settling read through one period
+--------------------------------
+
+The first settling figures came from a plain transform over one period of the tone spacing, and
+read the intercept 0.29 dB apart between the two periods at tt in low-current mode and 0.43 dB
+apart at -40 dBm in high gain, while the bias nodes moved by 0.02 mV (scratch runs on the
+extracted core of c20acb0). One period of the spacing holds whole cycles of the tones and of the
+odd-order products, but a half cycle of the even-order products (DC, the difference frequency,
+the second harmonics) against the third-order ones, and the layout's small imbalance leaves
+even-order products in the differential output. They leaked into the third-order bins. Each
+period is now read by a least-squares fit of every mixing product up to the fifth order at once.
+The same records then read 0.01 dB. The figure of the whole record is still a plain transform,
+since two periods hold whole cycles of every product.
+
+Close-tone record not settled
+-----------------------------
+
+With the close tones the record first ran from 40 to 140 ns. At tt in low-current mode its
+intercept moved by 0.15 dB from the first period to the second while the bias nodes moved by
+0.01 mV, and the same run recorded from 140 to 240 ns read 8.06 dBm against 7.96 dBm, with
+0.006 dB of drift (``signoff sim bench/twotone.toml twotone_close``, tt, scratch runs on the extracted core of
+c20acb0). The bias means had settled, but not the intercept, which the model's step between the
+modes was then compared against. The close record now starts at 140 ns, and a record counts as
+settled only within 0.1 dB instead of 0.25 dB. The records with the tones 100 MHz apart moved by
+0.03 dB at most and keep their window.
+
+Two-tone time-out at slow_cold
+------------------------------
+
+The first run of the close tones at slow_cold in high gain stopped after 30 minutes, signoff's
+default time-out for one ngspice run, with no figure. bench/twotone.toml, which CI does not run,
+now sets ``patience = 3``.
+
+Model IIP3 against the extracted transient
+------------------------------------------
+
+Before this work the model took every bias net as AC ground, its sweeps held the bulk fixed, and its
+capacitances were linear. On the extracted core it read 6.06 and 5.70 dBm at tt in low-current
+and high-gain mode, 0.01 and 0.30 at slow_cold, 0.12 and 0.66 at slow_hot and 6.15 and 8.76 at
+fast_cold (sign-off run of c20acb0), and 6.26 and 10.95 dBm at fast_cold with the close tones. Four
+changes brought it to the record of ``make twotone``. The table gives the model's IIP3 after each
+change, in low-current and high-gain mode, for the tones 100 MHz apart and then 20 MHz apart. The
+line of the last change is the model bench of the record (commit 8ffeef4, extracted). Each line
+above it is the same characterisation (the same sweeps of the same devices at each corner)
+evaluated again by a scratch script with that change and the later ones taken out; its first line
+gives the model of c20acb0 back to 0.05 dB at every corner. The last line is the transient of the
+record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model (dBm, lg/hg)
+     - tt, 100 MHz
+     - tt, 20 MHz
+     - slow_cold, 100 MHz
+     - slow_cold, 20 MHz
+     - slow_hot, 100 MHz
+     - slow_hot, 20 MHz
+     - fast_cold, 100 MHz
+     - fast_cold, 20 MHz
+   * - bias nets at AC ground
+     - 6.07/5.70
+     - 7.95/7.05
+     - 0.00/0.30
+     - 1.08/0.79
+     - 0.12/0.66
+     - 1.44/1.26
+     - 6.16/8.76
+     - 6.27/10.94
+   * - shared bias network
+     - 6.37/5.28
+     - 5.93/6.11
+     - -0.45/0.38
+     - 0.18/0.92
+     - -0.40/0.64
+     - 0.24/1.20
+     - 8.28/7.99
+     - 6.67/9.22
+   * - and the body terms
+     - 9.08/5.70
+     - 10.13/6.46
+     - 0.14/0.89
+     - 0.66/1.41
+     - 0.05/1.02
+     - 0.59/1.56
+     - 9.26/7.83
+     - 8.67/8.83
+   * - and the nonlinear charges
+     - 8.10/5.09
+     - 8.55/5.86
+     - -0.59/0.62
+     - -0.03/1.17
+     - -0.51/0.72
+     - 0.06/1.29
+     - 9.92/7.47
+     - 8.41/8.45
+   * - and the capacitance matrix
+     - 8.07/5.08
+     - 8.49/5.86
+     - -0.58/0.61
+     - -0.02/1.16
+     - -0.50/0.72
+     - 0.07/1.29
+     - 9.79/7.46
+     - 8.31/8.43
+   * - transient
+     - 7.86/5.05
+     - 8.06/5.82
+     - -0.72/0.61
+     - -0.17/1.15
+     - -0.58/0.71
+     - -0.02/1.28
+     - 9.52/7.41
+     - 7.88/8.39
+
+The record's transients differ from the review runs on c20acb0 quoted in Design review (R35), on
+the same design:
+7.86 and 5.05 dBm at tt against 7.99 and 5.87, -0.72 and 0.61 at slow_cold against -0.16 and
+1.30, and 9.52 and 7.41 at fast_cold against 10.26 and 8.47. The review's deck and measurement are
+not part of the project, so the difference is not explained here; the record's measurement is
+held to known answers by its tests, and its deck is the same on both netlists.
+
+What each change accounted for:
+
+- Shared bias network. The nets that feed both sides (the cascode gate taps, the 40 kohm chains,
+  vcas, vcasb and the M1 bias net) are found by topology up to their reservoirs and enter the
+  common-mode half circuit with the currents of both sides. This is what the isolation of the
+  cascode gate bias changed in the circuit, and it moved the close-tone figures most: high gain
+  at fast_cold by -1.7 dB, low current at tt by -2.0 dB. The differential figures did not move.
+- Body terms. The sweeps now run the bulk as well, and the Taylor series holds Vbs to the third
+  order. With the gates floating in common mode, M3's common-mode control is its source-bulk
+  voltage, so the terms of Vbs mixing with the gate drive at the difference frequency matter:
+  +2.7 dB in low-current mode at tt and +4.2 dB at tt with the close tones.
+- Nonlinear charges. The gate, drain and source charges to the third order, from the device's
+  admittances on a 3 x 3 x 3 grid of Vgs, Vds and Vbs about its operating point, add their
+  currents j omega q at every product frequency: -0.5 to -1.6 dB at every corner and spacing.
+- Capacitance matrix. The device's whole capacitance matrix at 2.0 GHz, with its
+  transcapacitances, replaced the five capacitances and the delayed gm, whose delay had also
+  entered the source's own admittance. It moved IIP3 by 0.13 dB at most, and the model's gain
+  error at tt from 0.057 to 0.009 dB in high gain.
+
+The model now lies within 0.43 dB of the extracted transient everywhere, and its step between the
+modes within 0.39 dB of the transient's (record of ``make twotone`` at commit 8ffeef4). The remaining error is
+largest in low-current mode at tt and fast_cold (+0.20 to +0.43 dB), where the third-order parts
+cancel most (the IM3 breakdown below). There the transient itself depends on the tone level: the
+close-tone run at tt at -36 dBm a tone read 8.15 dBm against 7.96 dBm at -30 dBm over the same
+early record (``signoff sim bench/twotone.toml twotone_close``, tt, low current, scratch run on the
+extracted core of c20acb0), so part of the difference is of higher than third order, which a
+third-order model does not hold.
+
+IM3 breakdown
+-------------
+
+The model bench writes the parts of the lower third-order product, and ``make twotone`` sums them
+by device and by what they mix with (build/twotone/breakdown.csv). The table gives each group's
+share of the product in low-current and high-gain mode at each corner, for the specification's
+tones, from the model runs of the two-tone record (commit 8ffeef4, extracted). A share is the
+group's projection on the whole product, so the shares add up to 100 % and a negative one cancels
+part of the rest. "Own" is a device's cubic terms; "via" a node is its second-order terms mixing
+a first-order voltage with the second-order voltage of that node at the sum or the difference
+frequency; "via gate, source" takes M1's own gate and source, "via gates" the cascode gates, and
+"other" the output node and the shared bias nets. "Charges" is the part of all the groups that
+comes from the nonlinear charges. The tank's resistors, capacitors and coils are linear in the
+model and add nothing; its nonlinear part is the shunt switch, under 1 % everywhere. M3B is off
+in low-current mode, where only its junction charges remain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - M1 own
+     - M1 via gate, source
+     - M1 via x
+     - M3A own
+     - M3A via x
+     - M3A via gates
+     - M3B
+     - shunt switch
+     - other
+     - charges
+   * - tt, low current
+     - -290 %
+     - +208 %
+     - +155 %
+     - +4 %
+     - -36 %
+     - +41 %
+     - +1 %
+     - 0
+     - +17 %
+     - -3 %
+   * - tt, high gain
+     - +2 %
+     - +55 %
+     - +19 %
+     - +9 %
+     - -17 %
+     - +15 %
+     - +12 %
+     - 0
+     - +5 %
+     - 0
+   * - slow_cold, low current
+     - +29 %
+     - +32 %
+     - +30 %
+     - +10 %
+     - -22 %
+     - +19 %
+     - 0
+     - 0
+     - +2 %
+     - +6 %
+   * - slow_cold, high gain
+     - +89 %
+     - +20 %
+     - -22 %
+     - +3 %
+     - +7 %
+     - -5 %
+     - +6 %
+     - 0
+     - +1 %
+     - +1 %
+   * - slow_hot, low current
+     - +20 %
+     - +28 %
+     - +40 %
+     - +14 %
+     - -31 %
+     - +26 %
+     - 0
+     - 0
+     - +2 %
+     - +4 %
+   * - slow_hot, high gain
+     - +77 %
+     - +17 %
+     - -8 %
+     - +5 %
+     - +3 %
+     - -2 %
+     - +7 %
+     - 0
+     - +1 %
+     - +2 %
+   * - fast_cold, low current
+     - +11 %
+     - +5 %
+     - -4 %
+     - -22 %
+     - +617 %
+     - -495 %
+     - 0
+     - -1 %
+     - -11 %
+     - +62 %
+   * - fast_cold, high gain
+     - -77 %
+     - +112 %
+     - +30 %
+     - +11 %
+     - -47 %
+     - +41 %
+     - +18 %
+     - -1 %
+     - +12 %
+     - -10 %
+
+In low-current mode at tt the parts cancel heavily: M1's own cubic terms (-290 %) against its
+second-order terms through its gate and source at the sum frequency and through node x. That is
+where the model's figure is most sensitive to each of them, and where the remaining error of
+the model is largest. At fast_cold in low-current mode M3A's second-order terms via node x and via
+its own gates nearly cancel each other (+617 and -495 %). In high gain the product is spread over
+M1 and both cascode sections with little cancellation, and there the model agrees with the
+transient within 0.05 dB.
 
 Layout build race
 -----------------
@@ -270,6 +563,7 @@ input network sets (``sparam``, schematic, branch commit 8700678). No differenti
 the schematic moved at its printed digits. The model still takes the taps as AC ground, so its
 common-mode half circuit leaves out the 40 kohm, and its low-current IIP3 now lies 0.43 dB above
 the schematic's two-tone transient at tt instead of 0.23 dB (``make twotone`` settings, 1 ps).
+The model has carried the shared bias network since (Model IIP3 against the extracted transient).
 
 Bench times on the extracted core
 ---------------------------------
@@ -301,7 +595,13 @@ The times were recorded with 115089d, and those of sparam and model with ac570d0
    * - crosscouple
      - 17 s
    * - model
-     - 24 to 31 s
+     - 147 to 155 s with two-tone transients on the other cores (commit 8ffeef4, in
+       ``make twotone``); 24 to 31 s before the charge grid of each device (recorded with ac570d0)
+   * - twotone, tones 100 MHz apart (``make twotone`` only)
+     - 600 to 988 s a run, 1064 s at 0.5 ps (commit 8ffeef4, eight simulations on 8 cores)
+   * - twotone_close (``make twotone`` only)
+     - 2221 to 3674 s a run, the longest at slow_cold in high gain (commit 8ffeef4, eight
+       simulations on 8 cores)
 
 The function bench runs 20 times in a sign-off (four corners and 16 mismatch samples at tt) and
 the power bench 20 times. The whole .ci/run of 6a1c128 took 13 min 55 s on a clean clone with 8

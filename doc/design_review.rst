@@ -9,10 +9,11 @@ the plan's equations, not simulations. R9 to R14 come from a review of the first
 transistors, with review runs on its schematic, and R15 to R20 from a review of the revised plan.
 R21 to R26 come from a review of the drawn and signed-off design, with review runs on the
 schematic and the extracted core, R27 to R31 from first-order estimates on the fourth revision of
-the plan, R32 from the main make target on a clean clone, and R33 from two-tone transients beyond
-the recorded ones and scratch runs of the plan's levers. A case whose fix begins with "Open" is
-not yet closed. The figures of the runs that cover each case stand in the README and the
-datasheet, with the run that made them.
+the plan, R32 from the main make target on a clean clone, R33 from two-tone transients beyond
+the recorded ones and scratch runs of the plan's levers, R34 and R35 from review runs on the
+extracted core of c20acb0, and R36 to R40 from first-order estimates on the fifth revision of the
+plan. A case whose fix begins with "Open" is not yet closed. The figures of the runs that
+cover each case stand in the README and the datasheet, with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -324,8 +325,91 @@ datasheet, with the run that made them.
        7.82 dBm in low-current mode and 8.59 dBm in high gain, where the model printed 6.13 and
        8.77 dBm. On the schematic the same transient gave 10.08 and 8.71 dBm.
      - serious
-     - Open. The two-tone record moves to the extracted core at all four corners in both modes,
-       and the model is held within 1 dB of it everywhere, or mended (nonlinear capacitances, body
-       effect, extracted wiring) before ``iip3_step`` is judged on it.
-     - ``make twotone`` on the extracted core at the four corners in both modes beside the model,
-       and ``iip3_step`` at every corner.
+     - The two-tone record moved to the extracted core at all four corners in both modes and at
+       two tone spacings, beside the model on the same netlist, and the model was mended: the
+       shared bias network in common mode, the body terms, the nonlinear charges and the whole
+       capacitance matrix (design notes, Model IIP3 against the extracted transient).
+     - ``make twotone``, which fails a model more than 1 dB from a transient. In its record
+       (commit 8ffeef4) the model lies +0.00 to +0.43 dB from the extracted transient at every corner, in
+       both modes, at both spacings, and +0.04 to +0.15 dB from the schematic's at tt.
+   * - R34
+     - A supply dip with the reference held gives the inrush again. The start-up path's PMOS gate
+       follows vcas through about 140 ns, so it re-arms only after a long dip. With vdd dropped to
+       0 for 100 ns or to 0.6 V for 1 us, the supply current peaked at 2.05 to 2.30 times settled
+       in high gain and 2.38 to 2.80 times in low-current mode at tt after the return (3.52 at
+       fast_cold), and every case settled within 0.5 us (review runs on the extracted core of
+       c20acb0).
+     - minor
+     - Open. The specification asks for none. A fast discharge of the delay, or a clamp of vb
+       above its normal bias, would cover the dips, and the datasheet is to state the recovery.
+     - A supply-dip testbench with the peak and the recovery printed in both modes (not built).
+   * - R35
+     - The common-mode isolation moved the low mode's IIP3, and the model did not follow. After
+       the 40 kohm isolation of the cascode gate bias (R32), review transients on the extracted
+       core read the low mode 1.46 dB under high gain at both slow corners and the model 1.9 dB
+       under the transient in low-current mode at tt and 4.1 dB under at fast_cold. With the
+       tones 20 MHz apart the model's high gain at fast_cold moved 2.2 dB where the circuit's
+       moved 0.4 dB: the model took the isolated taps as AC ground, which left the 40 kohm out of
+       its second-order solution.
+     - serious
+     - The model's common-mode half circuit carries the bias network as drawn (taps, 40 kohm
+       chains, reservoirs) at the sum and difference frequencies, and the rest of the error was
+       found in the body terms and the nonlinear charges.
+     - ``make twotone`` at both spacings (record of R33). At fast_cold with the close tones the
+       model reads 8.31 and 8.43 dBm against 7.88 and 8.39 dBm on the transient.
+   * - R36
+     - ``iip3_step`` can pass while the low mode stays worse. At both slow corners each mode's
+       model IIP3 lay within 1 dB of the transient while the model's step between the modes read
+       0.9 to 1.2 dB optimistic, and cutting high gain's current by 15 % would lower its IIP3 by
+       about 1.2 dB and pass the row with the low mode unchanged (first-order estimates).
+     - serious
+     - The model's step between the modes is held within 0.5 dB of the transient's at every
+       corner. High gain keeps its current and its transient IIP3, and the record after the
+       low-current redesign shows the low mode at or above high gain; these two are for the
+       redesign.
+     - ``make twotone``, which fails a step more than 0.5 dB from the transient's. In the record
+       of R33 the step agrees within 0.23 dB at every corner for the specification's tones and
+       within 0.39 dB with the tones 20 MHz apart.
+   * - R37
+     - The input shunt detunes, and the 3 dB aims lie past the gain and S11 rows. Each side's gate
+       branch is about 24 to 30 - j92 ohm, so a shunt adds 0.55 to 0.7 ohm of reactance for each
+       ohm of real part. IIP3 parity at the slow corners needs about 560 ohm a side (3.1 to
+       3.4 dB of gain), and the 3 dB stretch about 150 ohm, which takes the low-current gain to
+       5.9 to 6.5 dB against 8 dB and S11 at 2.1 GHz to -7.3 dB (first-order estimates).
+     - moderate
+     - Open. With the low-current redesign: the shunt sized for input P1dB parity, retuned if the
+       band needs it, both tilt rows held, and the stretch recorded as out of reach with this
+       analysis if it is.
+     - ``gain_lg``, ``s11_lg`` and ``tilt_lg`` at every corner on the extracted core.
+   * - R38
+     - Nets shared by both sides would enter the half circuits at half their weight. A net joined
+       to both sides (the taps, vcas, vcasb, the M1 bias net) carries the current of both halves;
+       with only the p side's resistor in its row, each gate would see 50 kohm where the circuit
+       gives 90 kohm in common mode, and a p/n suffix rule would pair nets that are not mirror
+       images (first-order estimates).
+     - serious
+     - A net joined to both sides is a common-mode node: zero in the differential half circuit,
+       fed by both sides in the common-mode one. The bias network is found by topology up to its
+       reservoirs, and a net reached from one side only stops the model bench.
+     - The model's tests: a tap network solved as a two-sided nodal circuit against both half
+       circuits at 0.1, 2 and 4 GHz, the search stopping at a reservoir and failing on a net
+       reached from one side; and the record of R33 at both spacings.
+   * - R39
+     - The close-spacing error was not free of the taps, and M3's body effect was missing. With the
+       gates floating in common mode, M3's common-mode control is its source-bulk voltage, and the
+       sweeps held the bulk fixed (first-order estimates).
+     - serious
+     - The device sweeps run the bulk as well, and the Taylor series holds Vbs to the third order,
+       for every device. Both spacings were read again after each change.
+     - The record of R33 at both spacings, and what each change moved, in the design notes (Model
+       IIP3 against the extracted transient): the body terms moved the low mode at tt by +2.7 dB
+       with the tones 100 MHz apart and +4.2 dB with them 20 MHz apart.
+   * - R40
+     - A row taken from a make target at one corner would not gate. If ``iip3_step`` came from a
+       transient that CI does not run, a later regression would pass.
+     - moderate
+     - Open. ``iip3_step`` comes with the low-current redesign. It is taken from the model bench,
+       which CI runs at every corner, now that the model's step agrees with the extracted
+       transient's within 0.23 dB at every corner for the specification's tones and within 0.39 dB
+       at both spacings.
+     - The sign-off run's ``iip3_step`` at every corner, with its source named (not built).

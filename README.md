@@ -45,7 +45,8 @@ samples at tt where a row has them), from `signoff run signoff/lna.toml` as .ci/
 clean clone of commit bf05aba on 2026-12-24, which ended SIGNOFF PASS. Every figure comes from
 the extracted layout of lna_core, simulated with its coils and testbench around it, except
 iip3_lg, which comes from the model, and the model's gain errors, which set the model against the
-extracted layout. The bench's hg driver is the kit's inverter, extracted from the kit's layout as
+extracted layout. These three rows are those of the model as it now stands, printed by the model
+bench of the two-tone record at commit 8ffeef4 on the same extracted netlists at the four corners. The bench's hg driver is the kit's inverter, extracted from the kit's layout as
 well. The datasheet gives the least, typical and greatest value of every row, the curves, the
 two-tone record and the model beside the transistors.
 
@@ -55,7 +56,7 @@ two-tone record and the model beside the transistors.
 | nf_hg | at most 4.0 dB | 2.64 dB | slow_hot |
 | nf_hg_stretch | at most 3.0 dB at tt | 2.11 dB | tt |
 | gain_lg | at least 8 dB | 14.77 dB | slow_hot |
-| iip3_lg | at least -14 dBm | 0.01 dBm (model) | slow_cold |
+| iip3_lg | at least -14 dBm | -0.58 dBm (model) | slow_cold |
 | s11_hg | at most -8 dB | -13.31 dB | fast_cold |
 | s11_lg | at most -8 dB | -9.41 dB | slow_hot |
 | k_hg, k_lg | above 1 | 47.9, 82.9 | slow_hot, fast_cold |
@@ -70,7 +71,7 @@ two-tone record and the model beside the transistors.
 | power_hg_3sigma, power_lg_3sigma (stretch) | at most 10, 5 mW | 9.28, 4.69 mW | tt |
 | function_tt | margin at least 0 dB | 3.54 dB | tt, sample 12 |
 | function | margin at least 0 dB | 3.21 dB | fast_cold |
-| model_gain_hg, model_gain_lg | within 1 dB | 0.065, 0.064 dB | slow_cold |
+| model_gain_hg, model_gain_lg | within 1 dB | 0.015, 0.025 dB | slow_hot |
 | current_ratio | at most 0.6 | 0.513 | fast_cold |
 | vds_m1_min | at least 0.2 V | 0.224 V | slow_cold |
 | iref_headroom | at least 0.2 V | 0.366 V | slow_cold |
@@ -103,28 +104,37 @@ bias isolation and the start-up mend) read 24.89 dB of high-gain gain against 17
 0.061 dB.
 
 The low-current mode is not yet more linear than high gain, as the specification names it. The
-model's low-current IIP3 lies under the high-gain figure at slow_cold, slow_hot and fast_cold
-(0.01 against 0.30, 0.12 against 0.66 and 6.15 against 8.76 dBm, model bench of the sign-off run),
-and signoff/pending lists it.
+model's low-current IIP3 lies under the high-gain figure at slow_cold and slow_hot for the
+specification's tones (-0.58 against 0.61 and -0.50 against 0.72 dBm), and at fast_cold with
+tones 20 MHz apart (8.31 against 8.43 dBm; the transient reads 7.88 against 8.39 dBm), and
+signoff/pending lists it.
 
 The model (model/) gives gain, noise figure and IIP3 against frequency and mode from sweeps of
 the extracted core's own devices at each corner, and runs in CI as the model bench. Its gain lay
-within 0.065 dB of the extracted layout's at every corner in both modes in the sign-off run.
-`make twotone` runs the two-tone transient on the schematic at -30 dBm a tone, with the time step
-bounded at 1 ps and then 0.5 ps, beside the model on the same schematic. Its record, committed
-with 0b716b3, predates the isolation of the cascode gate bias and reads:
+within 0.025 dB of the extracted layout's at every corner in both modes in the two-tone record's
+model runs. `make twotone` runs the two-tone transient at -30 dBm a tone on the extracted core at
+the four corners in both modes, for tones at 1.95 and 2.05 GHz and at 1.99 and 2.01 GHz, with the
+time step bounded at 1 ps (one case again at 0.5 ps), and on the schematic at tt, each beside the
+model bench on the same netlist. It fails when the model is more than 1 dB from a transient, when
+the model's step between the modes is more than 0.5 dB from the transient's, or when a record has
+not settled. Its record, from the whole `make twotone` at commit 8ffeef4 (26 runs in 68 min on 8 cores),
+reads in dBm:
 
-| Case | Transient, 0.5 ps | Model | Model less transient |
-|---|---|---|---|
-| low current, tt | 6.24 dBm | 6.46 dBm | +0.22 dB |
-| low current, slow_cold | -0.46 dBm | -0.17 dBm | +0.29 dB |
-| high gain, tt | 5.42 dBm | 5.75 dBm | +0.33 dB |
+| Corner | Tones (GHz) | Low current: transient, model | High gain: transient, model | Step low less high: transient, model |
+|---|---|---|---|---|
+| tt | 1.95, 2.05 | 7.86, 8.07 | 5.05, 5.08 | 2.82, 2.99 |
+| tt | 1.99, 2.01 | 8.06, 8.49 | 5.82, 5.86 | 2.24, 2.63 |
+| slow_cold | 1.95, 2.05 | -0.72, -0.58 | 0.61, 0.61 | -1.33, -1.19 |
+| slow_cold | 1.99, 2.01 | -0.17, -0.02 | 1.15, 1.16 | -1.32, -1.18 |
+| slow_hot | 1.95, 2.05 | -0.58, -0.50 | 0.71, 0.72 | -1.30, -1.22 |
+| slow_hot | 1.99, 2.01 | -0.02, 0.07 | 1.28, 1.29 | -1.30, -1.22 |
+| fast_cold | 1.95, 2.05 | 9.52, 9.79 | 7.41, 7.46 | 2.11, 2.34 |
+| fast_cold | 1.99, 2.01 | 7.88, 8.31 | 8.39, 8.43 | -0.51, -0.12 |
+| tt, schematic | 1.95, 2.05 | 5.99, 6.14 | 5.38, 5.41 | 0.61, 0.72 |
 
-`make twotone` was not run again in full after the isolation. The same transient with the 1 ps
-step on the schematic of commit 8700678 (`signoff sim bench/twotone.toml twotone`) read 6.02 dBm
-(low current, tt), -0.56 dBm (low current, slow_cold) and 5.37 dBm (high gain, tt), so the model
-now lies 0.43, 0.39 and 0.37 dB above it. The model takes the isolated bias taps as AC ground,
-which leaves the 40 kohm out of its common-mode half circuit.
+The model lies within 0.43 dB of every transient, and its step between the modes within 0.39 dB
+of the transient's at every corner, at both spacings; `make twotone` ends without error. Halving
+the step moved the extracted figure at tt by 0.002 dB and the schematic's by 0.003 dB at most.
 
 The cross-coupling comparison runs in CI at every corner (`make crosscouple` runs it at tt). With
 the coupling against the same capacitors taken from node x to vss, on the extracted core, the
