@@ -176,33 +176,38 @@ def test_a_capacitance_matrix_gives_the_device_admittance():
     assert found == pytest.approx(expected, rel=1e-12)
 
 
-def rc_load(resistance, capacitance):
-    return lambda frequency: 1 / (1 / resistance + 2j * math.pi * frequency * capacitance)
+# a square-law stage into node x, whose load r parallel c keeps the difference frequency and shorts
+# the sum, then a square-law stage from x into the output
+G1, G2, H1, H2, RX, CX, ROUT = 30e-3, 0.2, 10e-3, 0.05, 500.0, 1e-12, 300.0
+
+
+def square_law_chain(low, high):
+    """The chain, and per volt of emf in each tone (half on each side's gate) the first-order voltage of
+    x at each tone, and its second-order voltages D at f1 - f2 and S at 2 f1."""
+    circuit = parameters(
+        resistors=[short(P("pin"), P("g")), lna.Resistor(P("x"), None, RX), lna.Resistor(P("out"), None, ROUT)],
+        capacitors=[lna.Capacitor(P("x"), None, CX)],
+        transistors=[
+            lna.Transistor("m1", P("x"), P("g"), None, gm=G1, gds=0.0, taylor={(1, 0, 0): G1, (2, 0, 0): G2}),
+            lna.Transistor("m3", P("out"), P("x"), None, gm=H1, gds=0.0, taylor={(1, 0, 0): H1, (2, 0, 0): H2})])
+
+    def z(frequency):
+        return 1 / (1 / RX + 2j * math.pi * frequency * CX)
+    gate = 0.5
+    first = {f: -z(f) * G1 * gate for f in (low, high)}
+    difference = -z(low - high) * G2 * gate ** 2
+    double = -z(2 * low) * G2 * gate ** 2 / 2
+    return circuit, first, difference, double
 
 
 @pytest.mark.parametrize("low, high", [(1.95e9, 2.05e9), (2.05e9, 1.95e9)], ids=["low_first", "high_first"])
 def test_difference_frequency_product_in_closed_form(low, high):
-    # a square-law stage into node x, whose load r parallel c keeps the difference frequency and shorts
-    # the sum, then a square-law stage from x into the output: the product at 2 f1 - f2 is
-    # h2 (X1 D + S conj(X2)) with D and S the voltages of x at f1 - f2 and 2 f1
-    g1, g2, h1, h2, rx, cx, rout = 30e-3, 0.2, 10e-3, 0.05, 500.0, 1e-12, 300.0
-    circuit = parameters(
-        resistors=[short(P("pin"), P("g")), lna.Resistor(P("x"), None, rx), lna.Resistor(P("out"), None, rout)],
-        capacitors=[lna.Capacitor(P("x"), None, cx)],
-        transistors=[
-            lna.Transistor("m1", P("x"), P("g"), None, gm=g1, gds=0.0, taylor={(1, 0, 0): g1, (2, 0, 0): g2}),
-            lna.Transistor("m3", P("out"), P("x"), None, gm=h1, gds=0.0, taylor={(1, 0, 0): h1, (2, 0, 0): h2})])
-    z = rc_load(rx, cx)
-
-    # per volt of emf in each tone the gate of each side takes half
-    gate = 0.5
-    first = {f: -z(f) * g1 * gate for f in (low, high)}
-    difference = -z(low - high) * g2 * gate ** 2
-    double = -z(2 * low) * g2 * gate ** 2 / 2
+    # the product at 2 f1 - f2 is h2 (X1 D + S conj(X2))
+    circuit, first, difference, double = square_law_chain(low, high)
 
     def expected(products):
-        third = abs(2 * rout * h2 * products)
-        fundamental = abs(2 * rout * h1 * first[low])
+        third = abs(2 * ROUT * H2 * products)
+        fundamental = abs(2 * ROUT * H1 * first[low])
         return 10 * math.log10(fundamental / third / (8 * lna.SOURCE_OHMS) / 1e-3)
 
     whole = expected(first[low] * difference + double * np.conj(first[high]))
@@ -215,19 +220,10 @@ def test_difference_frequency_product_in_closed_form(low, high):
 
 @pytest.mark.parametrize("low, high", [(1.95e9, 2.05e9), (2.05e9, 1.95e9)], ids=["low_first", "high_first"])
 def test_breakdown_gives_each_path_its_closed_form_share(low, high):
-    # the square-law chain above: m3 mixes the first-order voltage of x with the voltage of x at the
-    # difference frequency and at the sum, and nothing else is nonlinear
-    g1, g2, h1, h2, rx, cx, rout = 30e-3, 0.2, 10e-3, 0.05, 500.0, 1e-12, 300.0
-    circuit = parameters(
-        resistors=[short(P("pin"), P("g")), lna.Resistor(P("x"), None, rx), lna.Resistor(P("out"), None, rout)],
-        capacitors=[lna.Capacitor(P("x"), None, cx)],
-        transistors=[
-            lna.Transistor("m1", P("x"), P("g"), None, gm=g1, gds=0.0, taylor={(1, 0, 0): g1, (2, 0, 0): g2}),
-            lna.Transistor("m3", P("out"), P("x"), None, gm=h1, gds=0.0, taylor={(1, 0, 0): h1, (2, 0, 0): h2})])
-    z = rc_load(rx, cx)
-    first = {f: -z(f) * g1 * 0.5 for f in (low, high)}
-    via = {"difference": first[low] * -z(low - high) * g2 * 0.25,
-           "sum": -z(2 * low) * g2 * 0.25 / 2 * np.conj(first[high])}
+    # m3 mixes the first-order voltage of x with the voltage of x at the difference frequency and at
+    # the sum, and nothing else is nonlinear
+    circuit, first, difference, double = square_law_chain(low, high)
+    via = {"difference": first[low] * difference, "sum": double * np.conj(first[high])}
     whole = sum(via.values())
 
     rows = lna.breakdown(circuit, low, high)
