@@ -21,7 +21,7 @@ SIZES = {
                     "cvb": 20, "cres": 30},
     "output_tank": {"rl": (4, 3), "ct": 16},
     "mode_switch": {"invp": (1, 1), "invn": (0.5, 1), "mrs": (4, 2), "mbs": (2, 1), "mbd": (1, 1),
-                    "rsh": (4, 14), "msh": (40, 10)},
+                    "rsh": (4, 28), "msh": (40, 10), "csi": 30, "rsi": (2, 1.6), "msi": (10, 5)},
 }
 
 LAYERS = {
@@ -446,7 +446,7 @@ def cascode_pair(drawing, pair):
         wire(drawing, device, x_y[device.side], out_y[device.side], gate_y[device.section])
     edge = -edges[-1][0]
     nets = {"edge": edge, "base": base, "out_y": out_y, "gate_y": gate_y, "rc_top": {}, "cap_x": {},
-            "x_y": x_y}
+            "x_y": x_y, "line_y": line_y}
 
     # gate trunks out to the bias resistors
     stack_x = {"a": edge + 2.0, "b": edge + 4.5}
@@ -650,6 +650,65 @@ def output_stage(drawing, spine, y):
     return nets
 
 
+def input_shunt(drawing, pair, hgb_y, across_y):
+    """switched shunt of each gate node: cmim above the cdc, rppd and a plain nmos beside it under the
+    row's vss band, hgb from the mode switch"""
+    sizes = SIZES["mode_switch"]
+    half = pair["half"]
+    band = (2.3, 4.7)
+    outline = cmim_outline(sizes["csi"])
+    cell = sizes["msi"][1] * 0.51 + 0.3
+    nets = {}
+    for side, sign in (("p", -1), ("n", 1)):
+        cdc = pair["cdc" + side]
+        near = sign * (half + 27.0)
+        low = cdc.top + 1.2
+        cmim(drawing, min(near, near + sign * outline), low, sizes["csi"])
+
+        # top plate to the cdc bottom plate, which is the gate node
+        left, right = sorted((near - sign * 0.6, near - sign * 3.0))
+        drawing.box("metal5", left, cdc.top - 1.0, right, 0.0)
+        drawing.stack("metal5", "topmetal1", left, -2.4, right, 0.0)
+        drawing.box("topmetal1", near + sign * 2.0, -2.4, near - sign * 3.0, 0.0)
+
+        # switch with its source up to the band, a substrate tie under the band
+        outer = sign * (half + 17.2)
+        switch = mos(drawing, "nmos", min(outer, outer - sign * cell), -0.2, sizes["msi"], mirror=sign < 0,
+                     up=False)
+        middle = switch.active.center().x
+        supply(drawing, middle - 1.2, band[0], middle + 1.2, band[1])
+        tap(drawing, "ptap1", middle - 0.53, sum(band) / 2 - 0.53)
+        nets["gate" + side] = switch.gate_pad.center()
+
+        # rppd beside the switch, its lower end on the drain bar and its upper end on the bottom plate
+        drain = switch.drain_bar
+        resistor = rppd(drawing, sign * (half + 20.6), drain.center().y, sizes["rsi"])
+        lower, upper = resistor.ends
+        bridge = drawing.box("metal1", lower.right if sign < 0 else lower.left, drain.bottom,
+                             drain.left if sign < 0 else drain.right, drain.top)
+        x, y = upper.center().x, upper.center().y
+        drawing.stack("metal1", "metal5", x - 0.8, y - 0.3, x + 0.8, y + 0.3)
+        plate = drawing.box("metal5", near + sign * 1.0, y - 0.3, x - sign * 0.8, y + 0.3)
+        nets["ic" + side] = (plate.center().x, plate.center().y)
+        nets["iw" + side] = (bridge.center().x, bridge.center().y)
+
+    # hgb: metal5 down the axis, metal4 across between two crossing lines, metal3 down to the gates.
+    # it stays off the row top, where the node x trunks of the two sides lie at different heights.
+    # the stack on the bus sits in the gap between the mode switch's metal3 drops at x = -3
+    drawing.stack("metal2", "metal5", -3.3, hgb_y - 0.3, -2.7, hgb_y + 0.3)
+    drawing.hwire("metal5", -3.3, 0.15, hgb_y, 0.3)
+    drawing.vwire("metal5", 0.0, across_y - 0.3, hgb_y + 0.15, 0.3)
+    drawing.stack("metal4", "metal5", -0.3, across_y - 0.3, 0.3, across_y + 0.3)
+    reach = nets["gaten"].x
+    drawing.hwire("metal4", -reach, reach, across_y, 0.3)
+    for side in "pn":
+        gate = nets["gate" + side]
+        drawing.stack("metal1", "metal3", gate.x - 0.3, gate.y - 0.3, gate.x + 0.3, gate.y + 0.3)
+        drawing.vwire("metal3", gate.x, gate.y, across_y, 0.3)
+        drawing.stack("metal3", "metal4", gate.x - 0.3, across_y - 0.3, gate.x + 0.3, across_y + 0.3)
+    return nets
+
+
 def supply(drawing, x1, y1, x2, y2, low="metal1"):
     drawing.stack(low, "topmetal2", x1, y1, x2, y2)
 
@@ -713,6 +772,8 @@ def build(path):
     # output spines: load top, shunt bottom, tank capacitor
     tank_y = vcasb_y + 2.6
     stage = output_stage(drawing, spine, tank_y)
+    line_y = cascode["line_y"]
+    gate_shunt = input_shunt(drawing, pair, stage["lines"]["hgb"], (line_y[0] + line_y[1]) / 2)
     side_ct = SIZES["output_tank"]["ct"]
     supply_top = stage["top"]
     for side, sign in (("p", -1), ("n", 1)):
@@ -812,7 +873,7 @@ def build(path):
         drawing.box("topmetal2", x - 1.2, py - 1.2, x + 1.2, top_band + 1.2)
     drawing.box("topmetal2", stage["capp"].left, top_band - 1.2, stage["capn"].right, top_band + 1.2)
 
-    # ports, then node x and the cascode gates
+    # ports, then node x, the cascode gates and the input shunt
     for side in "pn":
         gate = pair["g" + side]
         drawing.label("topmetal1", "g" + side, gate.x, gate.y)
@@ -826,6 +887,8 @@ def build(path):
         drawing.label("metal4", "x" + side, sign * half / 2, pair["drain_y"][side])
         for section in "ab":
             drawing.label("metal1", "xcascode_g" + section + side, sign * (edge - 1.0), cascode["gate_y"][section])
+        drawing.label("metal5", "xmode_ic" + side, *gate_shunt["ic" + side])
+        drawing.label("metal1", "xmode_iw" + side, *gate_shunt["iw" + side])
     drawing.write(path)
 
 

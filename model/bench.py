@@ -137,9 +137,12 @@ def measure(parser, argv):
         write_curves(folder / "model" / f"curves_{mode}.csv", parameters)
         for spacing, tones in (("wide", TONES), ("close", CLOSE)):
             write_breakdown(folder / "model" / f"breakdown_{mode}_{spacing}.csv", parameters, *tones)
+    iip3 = {mode: lna.iip3_dbm(modes[mode], *TONES) for mode in modes}
     results += [
-        ("iip3_lg_dbm", lna.iip3_dbm(modes["lg"], *TONES)),
-        ("iip3_hg_dbm", lna.iip3_dbm(modes["hg"], *TONES)),
+        ("iip3_lg_dbm", iip3["lg"]),
+        ("iip3_hg_dbm", iip3["hg"]),
+        ("iip3_step_db", iip3["lg"] - iip3["hg"]),
+        ("gain_step_db", measured["gain_hg_db"] - measured["gain_lg_db"]),
         ("iip3_lg_close_dbm", lna.iip3_dbm(modes["lg"], *CLOSE)),
         ("iip3_hg_close_dbm", lna.iip3_dbm(modes["hg"], *CLOSE)),
         ("model_nf_hg_db", lna.noise_figure_db(modes["hg"], FREQUENCY)),

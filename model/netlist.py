@@ -17,6 +17,8 @@ ROLES = [
     ("gb", re.compile(r"(^|[._])gb([pn])$")),
     ("out", re.compile(r"^out([pn])$")),
     ("sh", re.compile(r"(^|[._])sh([pn])$")),
+    ("ic", re.compile(r"(^|[._])ic([pn])$")),
+    ("iw", re.compile(r"(^|[._])iw([pn])$")),
 ]
 NODES = [role for role, _ in ROLES]
 SUPPLIES = ("vdd", "vss")
