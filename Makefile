@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 # them after loading, so each layout build runs with a temporary folder of its own.
 OWN_TMPDIR = mkdir -p build/tmp && tmp=$$(mktemp -d $(CURDIR)/build/tmp/layout.XXXXXX) && TMPDIR=$$tmp
 
-.PHONY: all venv check signoff model crosscouple crossings twotone plots touchstone layout layout-png clean
+.PHONY: all venv check signoff model crosscouple crossings twotone compression plots touchstone layout layout-png clean
 
 all: $(PYTHON)
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --schematic --samples 0
@@ -43,6 +43,11 @@ model: $(PYTHON) layout
 # and on the schematic at tt, each beside the model on the same netlist; about an hour on 8 cores
 twotone: $(PYTHON) layout
 	$(PYTHON) bench/twotone.py
+
+# input 1 dB compression point of both modes at tt and slow_cold on the schematic, about an hour on
+# 8 cores. bench/compression.py without --schematic runs the extracted core in segments, for hours
+compression: $(PYTHON)
+	$(PYTHON) bench/compression.py --schematic
 
 # the two-tone spectrum comes from the record of make twotone, which must be there
 plots: $(PYTHON) layout-png
