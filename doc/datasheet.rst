@@ -63,9 +63,11 @@ Modes
      - low current
      - about half the core current (switched replica fingers at their sources), section B off
        (its bias line cut from vcas and pulled to vss), tank shunted by an rppd resistor through
-       a PMOS switch
+       a PMOS switch, and each M1 gate shunted to vss through a cmim, an rppd and an NMOS switch
 
-The input devices stay on in both modes, so the input match holds.
+The input devices stay on in both modes. The input shunt lowers the low mode's gate swing, which
+makes it the more linear mode, and detunes its input to below the band, so its S11 is poorest at
+2.1 GHz.
 
 Operating conditions
 --------------------
@@ -107,24 +109,22 @@ Electrical characteristics
 --------------------------
 
 Unless another run is named, every figure in this datasheet comes from the sign-off run, which
-is ``signoff run signoff/lna.toml`` as .ci/run ran it on a clean clone of commit bf05aba. It ended
-SIGNOFF PASS and simulated the extracted layout of lna_core with its coils and testbench around it.
+is ``signoff run signoff/lna.toml`` in a clone of commit b351e0d. It ended SIGNOFF PASS and
+simulated the extracted layout of lna_core with its coils and testbench around it.
 
 The table below is generated from the values.csv of that run and gives each row that signoff
 holds. For a row judged at the four corners, the minimum and maximum are the least and greatest
 corner and typical is tt. For a mismatch row they are the least and greatest of the 16
 fixed-seed samples at tt, and typical is their mean. For a 3-sigma row they are the mean less and
 plus three sigma of the same samples. The last column of each row says which of these applies.
-iip3_lg comes from the model, and the gain errors set the model against the extracted layout.
-These three rows of that run predate the model's mend (shared bias network, body terms,
-nonlinear charges, capacitance matrix); the model as it now stands reads iip3_lg at -0.58 dBm
-worst (slow_cold) and its gain within 0.025 dB of the extracted layout, as Linearity and Model
-give.
+iip3_lg and iip3_step come from the model on the extracted netlist, and the gain errors set the
+model against the extracted layout.
 
 .. include:: characteristics.rst
 
-The specification's stretch row nf_hg_stretch and the 3-sigma power rows are printed and gate
-nothing.
+The specification's stretch row nf_hg_stretch, the own stretch row iip3_step_stretch, the record
+gain_step and the 3-sigma power rows are printed and gate nothing. iip3_step_stretch is unmet at
+slow_cold and slow_hot (Linearity).
 
 Curves
 ------
@@ -150,7 +150,7 @@ Curves
    Output spectrum of the two-tone transient in low-current mode at -30 dBm a tone, tones at 1.95
    and 2.05 GHz, extracted layout, tt, 1 ps largest step.
 
-The curves were drawn by ``make plots`` (doc/plots.py) at commit 8ffeef4, from a ``signoff sim``
+The curves were drawn by ``make plots`` (doc/plots.py) at commit b351e0d, from a ``signoff sim``
 run of signoff/lna.toml at tt of the ac, noise, sparam and model benches on the extracted core,
 and from the record of ``make twotone`` on the extracted core (the same commit). Each plot's title names its netlist, corner and bench. ``make touchstone`` writes the differential S-parameters of both
 modes at tt as build/touchstone/lna_hg.s2p and lna_lg.s2p (Touchstone 1.0, 100 ohm reference),
@@ -171,8 +171,8 @@ only once the replica cascode conducts. Once vcas is up the PMOS is off.
 
 The power figures count the 100 uA into the iref pin as
 drawn from vdd. The specification states power at tt only. Over the 16 fixed-seed mismatch samples
-at tt the highest power is 8.94 mW in high-gain mode (sample 6) and 4.45 mW in low-current mode
-(sample 14), rows power_hg_mismatch and power_lg_mismatch.
+at tt the highest power is 8.90 mW in high-gain mode (sample 5) and 4.57 mW in low-current mode
+(sample 13), rows power_hg_mismatch and power_lg_mismatch.
 
 Power-up and mode change
 ------------------------
@@ -180,20 +180,27 @@ Power-up and mode change
 The startup testbenches bring the reference up 1 us before and 1 us after the supply, with hg
 held high from power-up (startup) and held low (startup_lg), each through the kit inverter fed
 from the same supply. In the sign-off run, in every case and at every corner, the supply current
-after the supply arrived peaked at most 1.0004 times its settled value in high gain and 1.17 times
+after the supply arrived peaked at most 1.0003 times its settled value in high gain and 1.00 times
 in low-current mode (rows startup_peak and startup_peak_lg, fast_cold). Before the supply the iref
 pin stayed below its settled value in high gain and at most 23.2 mV above it in low-current mode
 (startup_pin and startup_pin_lg, fast_cold). Neither input gate nor the pin rose above the settled
 supply (startup_overshoot, startup_overshoot_lg), and the supply current 1 us after both were up
-lay within 0.0011 % of its final value (startup_settle_lg, slow_hot). After the mode pin rose or
-fell, driven by the kit inverter, the core current overshot its new value by at most 5.0e-6 %
-(mode_overshoot, tt) and lay within 0.0013 % of it from 1 us after the edge (mode_settle,
+lay within 0.0014 % of its final value (startup_settle_lg, slow_hot). After the mode pin rose or
+fell, driven by the kit inverter, the core current did not overshoot its new value
+(mode_overshoot) and lay within 0.0011 % of it from 1 us after the edge (mode_settle,
 fast_cold). The function testbench runs a -30 dBm tone through power-up, high gain, low current
-and high gain again. Every window cleared its mode's gain limit by at least 3.21 dB (function,
-fast_cold), with at most 53 mV of swing on either output (swing_max).
+and high gain again. Every window cleared its mode's gain limit by at least 2.12 dB (function,
+fast_cold), with at most 52 mV of swing on either output (swing_max).
 
 Linearity
 ---------
+
+The low-current mode is the more linear one. In that mode a switched shunt at each M1 gate (a
+30 um cmim, a 2 um by 1.6 um rppd and a 10 um NMOS to vss, on from hgb) takes part of the input
+current and detunes the input below the band, which lowers the gate swing at 2.0 GHz. It costs the
+low mode about 4 dB of gain, and the gain step between the modes at the pins is 6.68 to 7.15 dB
+(row gain_step). How far the shunt can go is set by S11 at 2.1 GHz at slow_cold, so the low mode
+leads high gain by about 1 dB at the slow corners and by 3 to 4 dB at tt and fast_cold.
 
 IIP3 is taken from the model at every corner, as the specification asks. The model is a
 third-order Volterra estimate from the Taylor coefficients of every transistor's drain current and
@@ -201,9 +208,10 @@ of its gate, drain and source charges up to the third order in Vgs, Vds and Vbs,
 device's own operating point at the corner. The second-order products at the sum and the
 difference of the tones are solved in the common-mode half circuit, which holds the bias network
 shared by both sides (the cascode gate taps, their 40 kohm chains and the reservoirs). The figures
-below were printed by the model bench on the devices of the extracted core at each corner (the
-model runs of the two-tone record, commit 8ffeef4). Each is the lower of the intercepts of the
-two third-order products. The low-current row for tones at 1.95 and 2.05 GHz is the row iip3_lg.
+below were printed by the model bench on the devices of the extracted core at each corner in the
+sign-off run (commit b351e0d). Each is the lower of the intercepts of the two third-order
+products. The low-current row for tones at 1.95 and 2.05 GHz is the row iip3_lg, and the step
+between the modes for the same tones is the row iip3_step.
 
 .. list-table::
    :header-rows: 1
@@ -215,24 +223,29 @@ two third-order products. The low-current row for tones at 1.95 and 2.05 GHz is 
      - fast_cold
    * - low current, 1.95 and 2.05 GHz
      - 8.07
-     - -0.58
-     - -0.50
-     - 9.79
+     - 1.70
+     - 1.79
+     - 11.17
    * - high gain, 1.95 and 2.05 GHz
-     - 5.08
-     - 0.61
-     - 0.72
-     - 7.46
+     - 5.04
+     - 0.66
+     - 0.79
+     - 7.18
+   * - step (iip3_step)
+     - 3.03
+     - 1.04
+     - 0.99
+     - 3.99
    * - low current, 1.99 and 2.01 GHz
-     - 8.49
-     - -0.02
-     - 0.07
-     - 8.31
+     - 8.81
+     - 2.18
+     - 2.28
+     - 11.99
    * - high gain, 1.99 and 2.01 GHz
-     - 5.86
-     - 1.16
-     - 1.29
-     - 8.43
+     - 5.79
+     - 1.20
+     - 1.35
+     - 8.12
 
 ``make twotone`` runs a two-tone transient at -30 dBm a tone on the extracted core at the four
 corners in both modes, for both pairs of tones, with the largest time step bounded at 1 ps, and
@@ -240,7 +253,7 @@ on the schematic at tt, each beside the model bench on the same netlist. The ext
 in low-current mode and both schematic runs are repeated at 0.5 ps. Each record holds two periods
 of the tone spacing (40 to 60 ns and 140 to 240 ns); each run prints how far its intercept and the
 means of node x, vcas, vcasb and vb move from the first period to the last. The table is that
-record, of commit 8ffeef4.
+record, of commit b351e0d.
 
 .. list-table::
    :header-rows: 1
@@ -251,56 +264,92 @@ record, of commit 8ffeef4.
      - Step: transient, model (dB)
      - Largest drift over the record
    * - tt, 1.95, 2.05 GHz
-     - 7.86, 8.07
-     - 5.05, 5.08
-     - 2.82, 2.99
-     - 0.01 dB, 0.02 mV
+     - 8.09, 8.07
+     - 5.01, 5.04
+     - 3.08, 3.03
+     - 0.00 dB, 0.01 mV
    * - tt, 1.99, 2.01 GHz
-     - 8.06, 8.49
-     - 5.82, 5.86
-     - 2.24, 2.63
-     - 0.01 dB, 0.00 mV
+     - 8.80, 8.81
+     - 5.76, 5.79
+     - 3.04, 3.02
+     - 0.00 dB, 0.00 mV
    * - slow_cold, 1.95, 2.05 GHz
-     - -0.72, -0.58
-     - 0.61, 0.61
-     - -1.33, -1.19
+     - 1.63, 1.70
+     - 0.65, 0.66
+     - 0.97, 1.04
      - 0.00 dB, 0.01 mV
    * - slow_cold, 1.99, 2.01 GHz
-     - -0.17, -0.02
-     - 1.15, 1.16
-     - -1.32, -1.18
+     - 2.10, 2.18
+     - 1.19, 1.20
+     - 0.91, 0.98
      - 0.00 dB, 0.00 mV
    * - slow_hot, 1.95, 2.05 GHz
-     - -0.58, -0.50
-     - 0.71, 0.72
-     - -1.30, -1.22
-     - 0.00 dB, 0.02 mV
+     - 1.75, 1.79
+     - 0.79, 0.79
+     - 0.96, 0.99
+     - 0.00 dB, 0.01 mV
    * - slow_hot, 1.99, 2.01 GHz
-     - -0.02, 0.07
-     - 1.28, 1.29
-     - -1.30, -1.22
+     - 2.23, 2.28
+     - 1.34, 1.35
+     - 0.89, 0.93
      - 0.00 dB, 0.00 mV
    * - fast_cold, 1.95, 2.05 GHz
-     - 9.52, 9.79
-     - 7.41, 7.46
-     - 2.11, 2.34
-     - 0.03 dB, 0.02 mV
-   * - fast_cold, 1.99, 2.01 GHz
-     - 7.88, 8.31
-     - 8.39, 8.43
-     - -0.51, -0.12
-     - 0.01 dB, 0.00 mV
-   * - tt, schematic, 1.95, 2.05 GHz
-     - 5.99, 6.14
-     - 5.38, 5.41
-     - 0.61, 0.72
+     - 11.26, 11.17
+     - 7.15, 7.18
+     - 4.11, 3.99
      - 0.00 dB, 0.01 mV
+   * - fast_cold, 1.99, 2.01 GHz
+     - 11.90, 11.99
+     - 8.08, 8.12
+     - 3.82, 3.87
+     - 0.00 dB, 0.00 mV
+   * - tt, schematic, 1.95, 2.05 GHz
+     - 7.20, 7.22
+     - 5.39, 5.42
+     - 1.81, 1.80
+     - 0.00 dB, 0.00 mV
 
-The model lies within 0.43 dB of every transient, and its step between the modes within 0.39 dB
-of the transient's at every corner and at both spacings. Halving the step moved the extracted
-figure by 0.002 dB and the schematic's by 0.003 dB at most. The low-current mode is not more
-linear than high gain at slow_cold and slow_hot, on the model and on the transient alike, nor at
-fast_cold with the close tones, which signoff/pending lists.
+The model lies within 0.12 dB of every transient, and so does its step between the modes. Halving
+the step moved the extracted figure at tt by 0.002 dB and the schematic's by 0.001 dB. High gain's
+transient IIP3 lies 0.04 dB under the record of 8ffeef4 at tt and 0.26 dB under it at fast_cold
+(0.31 dB with the close tones), because the off shunt's capacitance at the gates improves high
+gain's match there, and 0.04 and 0.08 dB over it at slow_cold and slow_hot. signoff/pending lists
+the fall.
+
+``make compression`` steps a single 2.0 GHz tone from -30 dBm to -14 dBm and then in 1 dB steps
+to +2 dBm of available power, each level held 100 ns after a 2 ns ramp, on the schematic at tt and
+slow_cold in both modes, and reads input P1dB where the gain over the available source voltage
+falls 1 dB under its value at -30 dBm. Each level is read over its last 20 ns against the 20 ns
+ending at its middle. The record below is of commit d996fac (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input P1dB, low current
+     - Input P1dB, high gain
+     - Low current less high gain
+     - IIP3 step (model, extracted)
+   * - tt
+     - -3.26 dBm
+     - -5.71 dBm
+     - +2.44 dB
+     - +3.03 dB
+   * - slow_cold
+     - -8.31 dBm
+     - -8.39 dBm
+     - +0.08 dB
+     - +1.04 dB
+
+The low mode compresses later than high gain at both corners, by less than the 3 dB that the plan
+aims at. Halving the largest step to 2.5 ps, and running the plan in two segments, left the
+low-current P1dB at tt within 0.001 dB. Every level up to 1 dB past each 1 dB point settled
+within 0.03 dB of gain and 2 mV of bias. In high gain the levels from -2 dBm (tt) and 0 dBm
+(slow_cold) up, 2.7 dB and more into compression, still move node x's mean by 2.2 to 3.8 mV over
+their second half while their gain moves under 0.02 dB, which the script reports as unsettled and
+ends with an error. The extracted core was not run to an end. Its segments were stopped after a
+few minutes, because beside the two-tone record they would have taken hours (an estimate from the
+two-tone runs' time per simulated nanosecond).
 
 Stability
 ---------
@@ -391,9 +440,9 @@ Model
 The model (model/, described in its own reference, LNA model) is the p side of the amplifier
 written as nodal equations, in a differential and a common-mode half circuit. It holds the input
 network with Lg, Ls, Cdc, Cx and the coil losses, node x with the full cross-coupled admittance of
-M3 including Cgd3, the cascode output conductance, and the tank with Rload, Ctune, the next
-stage's 150 fF and, in low-current mode, the shunt. The elements take their values as follows.
-Nothing is fitted to the amplifier's gain.
+M3 including Cgd3, the cascode output conductance, and the tank with Rload, Ctune, the next stage's
+150 fF and, in low-current mode, the tank shunt and the input shunt. The elements take their values
+as follows. Nothing is fitted to the amplifier's gain.
 
 .. list-table::
    :header-rows: 1
@@ -409,8 +458,7 @@ Nothing is fitted to the amplifier's gain.
    * - next stage's 150 fF and the 100 ohm source
      - constants of the model, equal to the testbench's load and source
 
-The gains below were printed by the model bench in the model runs of the two-tone record (commit
-8ffeef4, extracted). The extracted layout's gain is that of the ac testbench, which the model
+The gains below were printed by the model bench in the sign-off run (commit b351e0d, extracted). The extracted layout's gain is that of the ac testbench, which the model
 bench runs on the same netlist. The rows model_gain_hg and model_gain_lg hold the difference.
 
 .. list-table::
@@ -422,29 +470,28 @@ bench runs on the same netlist. The rows model_gain_hg and model_gain_lg hold th
      - slow_hot
      - fast_cold
    * - high gain, model
-     - 17.652
-     - 17.940
-     - 17.688
-     - 17.168
+     - 17.676
+     - 17.849
+     - 17.569
+     - 17.290
    * - high gain, extracted layout
-     - 17.643
-     - 17.926
-     - 17.673
-     - 17.165
+     - 17.667
+     - 17.837
+     - 17.555
+     - 17.286
    * - low current, model
-     - 15.091
-     - 15.157
-     - 14.800
-     - 14.839
+     - 10.535
+     - 11.171
+     - 10.710
+     - 10.349
    * - low current, extracted layout
-     - 15.073
-     - 15.135
-     - 14.775
-     - 14.830
+     - 10.520
+     - 11.154
+     - 10.691
+     - 10.337
 
-In the same runs the model's noise figure in high-gain mode at 2.0 GHz was 1.87 dB at tt against
-2.11 dB from .noise on the extracted core (row nf_hg, sign-off run of bf05aba), and 2.44 against
-2.64 dB at slow_hot. It leaves out induced gate noise and reads 0.2 to 0.3 dB under .noise. No
+In the same run the model's noise figure in high-gain mode at 2.0 GHz was 1.92 dB at tt against
+2.15 dB from .noise on the extracted core (row nf_hg), and 2.51 against 2.70 dB at slow_hot. It leaves out induced gate noise and reads 0.2 to 0.3 dB under .noise. No
 row holds it.
 
 Cross-coupling
@@ -463,21 +510,21 @@ sign-off run, and the rows gain_lift and m3_share_ratio are drawn from it.
      - NF, coupled and grounded
      - Cascode share of the output noise, coupled and grounded
    * - tt
-     - 17.64, 17.23 dB
-     - 2.11, 2.17 dB
-     - 0.77, 1.33 %
+     - 17.67, 17.19 dB
+     - 2.15, 2.21 dB
+     - 0.78, 1.35 %
    * - slow_cold
-     - 17.93, 17.28 dB
-     - 1.98, 2.05 dB
-     - 0.79, 1.49 %
+     - 17.84, 17.13 dB
+     - 2.02, 2.10 dB
+     - 0.80, 1.51 %
    * - slow_hot
-     - 17.67, 16.98 dB
-     - 2.64, 2.74 dB
-     - 1.22, 2.25 %
+     - 17.55, 16.79 dB
+     - 2.70, 2.81 dB
+     - 1.24, 2.28 %
    * - fast_cold
-     - 17.16, 16.91 dB
-     - 1.79, 1.83 dB
-     - 0.56, 0.95 %
+     - 17.29, 16.99 dB
+     - 1.81, 1.85 dB
+     - 0.56, 0.96 %
 
 Crossings
 ---------
@@ -489,22 +536,26 @@ Every block worked there. The one own-row miss is the low-current band tilt at s
 passives, 1.003 dB against the 1 dB of the tilt_lg row, which is listed there and not kept as a
 row. The sparam testbench was run again at the crossings once its 4-port run was added, and the
 common-mode K stays at 15.8 or above and \|Delta\| at 0.850 or below in both modes. The crossings
-were not run again after the isolation of the cascode gate bias and the start-up mend.
+were not run again after the isolation of the cascode gate bias, the start-up mend and the input
+shunt.
 
 Layout
 ------
 
 .. figure:: lna_core_layout.png
 
-   The drawn core as layout/lna_core.py drew it at commit bf05aba (``make layout-png``).
+   The drawn core as layout/lna_core.py drew it at commit b351e0d (``make layout-png``).
 
 The drawn core is mirror-symmetric about a vertical axis, with the input pair interdigitated in
 one row between dummies and a ptap guard ring, the replicas either side of the axis, and the four
-coupling crossings of equal length on TopMetal1 on the node x side. In the same clean clone of
-bf05aba, ``signoff run signoff/lna_core.toml`` ended SIGNOFF PASS with no DRC error, an LVS match
-of 69 devices and 10 ports, a core area of 36,357 um2, gain_hg_core 17.16 dB at worst
-(fast_cold), and no LU.b, wide-line spacing or unlabelled-port finding by the project's own rule
-script.
+coupling crossings of equal length on TopMetal1 on the node x side. The input shunt's cmim,
+rppd and switch are mirrored either side of the input row, beside the DC blocks, with hgb brought
+down the axis to both switches alike. On the same design, ``signoff run signoff/lna_core.toml``
+ended SIGNOFF PASS with no DRC error, an LVS match of 75 devices and 10 ports, a core area of
+38,921 um2, gain_hg_core 17.29 dB at worst (fast_cold), and no LU.b, wide-line spacing or
+unlabelled-port finding by the project's own rule script. The extracted wiring capacitance of the
+shunt's nets is 14.87 and 14.91 fF (icp, icn) and 2.45 and 2.36 fF (iwp, iwn), and that of the
+gates 116.0 and 117.6 fF (g1p, g1n).
 
 Verification
 ------------
@@ -517,9 +568,10 @@ Verification
      - In CI
    * - ``signoff run signoff/lna.toml``
      - every row above at four corners on the extracted core, 16 mismatch samples at tt where a
-       row has them, and two planted circuit faults (coupling tied to its own side, caught by
-       gain_hg at 9.39 dB, and Cx returned to vss, caught by s11_hg at -5.15 dB, both at
-       slow_hot in the sign-off run)
+       row has them, and three planted circuit faults (coupling tied to its own side, caught by
+       gain_hg at 9.05 dB, Cx returned to vss, caught by s11_hg at -4.86 dB, and the input shunt's
+       switches driven from hg, caught by the model's iip3_step at -3.69 dB, all at slow_hot in
+       the sign-off run)
      - yes, SIGNOFF PASS
    * - ``signoff run signoff/lna_core.toml``
      - DRC, LVS, the own rule script and gain_hg_core on the drawn core, and the planted layout
@@ -529,6 +581,9 @@ Verification
      - the two-tone transients on the extracted core at four corners, both modes and two tone
        spacings, and on the schematic at tt, beside the model
      - no, recorded above
+   * - ``make compression``
+     - input P1dB of both modes at tt and slow_cold from a stepped single tone on the schematic
+     - no, recorded above
    * - ``make crossings``
      - the crossings of supply, temperature and process
      - no, recorded in Crossing runs
@@ -536,9 +591,6 @@ Verification
      - the curves above and the Touchstone files
      - no
 
-The whole ``.ci/run`` of commit bf05aba took 17 min 24 s on a clean clone with 8 cores, of which
-the spec rows of lna.toml took 875 s. The Cx fault also moves the model. A model bench run at tt
-on a patched copy of the extracted core (``signoff sim signoff/lna.toml model``, recorded with
-0b716b3, before the bias isolation and the start-up mend) read 24.89 dB of high-gain model gain
-against 17.69 dB unpatched. No planted fault moves a figure of the model in CI yet, which
-signoff/pending lists.
+The sign-off run of b351e0d spent 2299 s on the spec rows and 795 s on the faults, on 8 cores that
+the two-tone record shared. The whole ``.ci/run`` of the commit before the input shunt (68351ae)
+took 15 min 25 s on a clean clone with 8 cores.

@@ -5,8 +5,8 @@ Failures met while the design was brought up, each with its cause and fix. A fig
 or of its fix comes from a ``signoff sim signoff/lna.toml`` run of the bench and corner named
 beside it, made on the design of that time, and the design before a fix was never committed. The
 commit named with a figure is the one that recorded the failure and its fix. Figures of the design as it now stands come from the
-sign-off run, which is ``signoff run signoff/lna.toml`` as .ci/run ran it on a clean clone of
-commit 6a1c128 (extracted core, SIGNOFF PASS). Up to commit 7882ba7 every run was on the
+sign-off run, which is ``signoff run signoff/lna.toml`` in a clone of commit b351e0d (extracted
+core, SIGNOFF PASS). Up to commit 7882ba7 every run was on the
 schematic. From aac0aeb on, ``signoff sim`` runs the extracted core unless ``--schematic`` is
 given, and a figure names its netlist where it is known.
 
@@ -276,7 +276,10 @@ Two-tone time-out at slow_cold
 
 The first run of the close tones at slow_cold in high gain stopped after 30 minutes, signoff's
 default time-out for one ngspice run, with no figure. bench/twotone.toml, which CI does not run,
-now sets ``patience = 3``.
+now sets ``patience = 3``. In the record of b351e0d the same run stopped again at 90 minutes,
+because the compression runs and a sign-off run shared the 8 cores with the two-tone record. It
+was run again with the same ``signoff sim`` arguments into its folder (3791 s), and
+``bench/twotone.py --read`` then compared the whole record.
 
 Model IIP3 against the extracted transient
 ------------------------------------------
@@ -565,6 +568,113 @@ common-mode half circuit leaves out the 40 kohm, and its low-current IIP3 now li
 the schematic's two-tone transient at tt instead of 0.23 dB (``make twotone`` settings, 1 ps).
 The model has carried the shared bias network since (Model IIP3 against the extracted transient).
 
+Low-current linearity
+---------------------
+
+The low-current mode lay 1.33 dB (slow_cold) and 1.30 dB (slow_hot) under high gain in IIP3 on
+the extracted two-tone transient of 8ffeef4. Halving M1's current lowers its g1/g3 by about 5 dB
+and its input resistance to 72 to 79 ohm differential (model, schematic), so the same source
+drives a larger gate swing into a less linear device. The IM3 breakdown at the slow corners puts
+M1 at about 90 % of the low mode's product, its own cubic terms and its second-order terms
+through its gate, source and node x in about equal parts.
+
+Of the levers in the plan, the switched input shunt was chosen. Series degeneration of M1 would
+detune the input by 8 to 13 % and needs a shorting switch of 200 to 330 um a side, whose
+capacitance on the source node costs high gain 1 to 2 dB. A stronger tank shunt does not help
+where the output side does not limit, and at the slow corners M3A's groups add up to under 10 %
+of the product, so unequal cascode sections have little to win. The current split has about 3 %
+left before the low-current power limit.
+
+Each side of the shunt is a 30 um cmim from the M1 gate, an rppd and a 10 um NMOS to vss, driven
+from hgb. The cmim lets the switch rest at vss with the whole supply as its drive. The shunt was
+first swept on the schematic at the slow corners (model, ac and sparam benches of ``signoff sim``
+on the schematic of 68351ae with the shunt added, 20 um switch, tank shunt of 0.9 kohm). The step
+is the model's low-current IIP3 less its high-gain IIP3 for the specification's tones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shunt rppd (ohm, slow_cold)
+     - Step slow_cold
+     - Step slow_hot
+     - Low-current gain slow_hot
+     - Low-current S11 slow_cold
+   * - none
+     - -1.45 dB
+     - -1.55 dB
+     - 14.85 dB
+     - -13.54 dB
+   * - 883
+     - -0.48 dB
+     - -0.56 dB
+     - 12.87 dB
+     - -12.60 dB
+   * - 601
+     - -0.09 dB
+     - -0.16 dB
+     - 12.13 dB
+     - -11.86 dB
+   * - 460
+     - +0.25 dB
+     - +0.18 dB
+     - 11.51 dB
+     - -11.16 dB
+   * - 319
+     - +0.80 dB
+     - +0.75 dB
+     - 10.51 dB
+     - -10.02 dB
+
+The step grows by about 0.5 dB for each dB of low-current gain that the shunt takes, and S11
+worsens at 2.1 GHz because the shunt lowers the input resonance (the plan's 0.55 to 0.7 ohm of
+reactance for each ohm of real part). At slow_cold on the extracted core the low mode's input
+reactance crosses zero near 1.71 GHz against 1.92 GHz in high gain. Retuning would not help,
+because with the input matched and resonant at 2.0 GHz the gate swing is set, to first order, by
+the gate coil and the source alone, so the linearity that the shunt gives comes with the
+detuning. S11 at 2.1 GHz therefore sets the shunt, not input P1dB parity. Two sizes went with it.
+
+- The 20 um switch lowered high gain's IIP3 by 0.12 dB at fast_cold on the schematic, through its
+  off capacitance at the gates. A 10 um switch (about 80 ohm on at slow_cold, counted in the
+  shunt) halves that.
+- With the input de-Q'd the low mode's tilt fell to 0.13 to 0.20 dB, so the tank shunt was
+  lengthened from 14 um to 28 um (0.9 to 1.8 kohm a side). That gives the low mode back 0.4 dB
+  of gain for 0.05 to 0.12 dB of its IIP3 (schematic), and raised high gain's IIP3 by 0.09 dB at
+  fast_cold on the extracted core.
+
+The rppd was then set on the extracted core at the slow corners (model, ac and sparam benches,
+scratch builds of the layout of b351e0d with the rppd length changed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shunt rppd
+     - Step slow_cold, slow_hot
+     - Low-current gain slow_cold, slow_hot
+     - Low-current S11 slow_cold, slow_hot
+   * - 2 um by 1.3 um (220 ohm)
+     - +1.32, +1.27 dB
+     - 10.70, 10.24 dB
+     - -7.98, -8.09 dB
+   * - 2 um by 1.6 um (about 260 ohm)
+     - +1.04, +0.99 dB
+     - 11.15, 10.69 dB
+     - -8.29, -8.36 dB
+   * - 2 um by 2 um (319 ohm)
+     - +0.75, +0.71 dB
+     - 11.64, 11.18 dB
+     - -8.60, -8.63 dB
+
+The shortest rppd missed s11_lg at slow_cold, and 2 um by 1.6 um was kept. With it the low mode's
+input P1dB on the schematic reaches that of high gain at slow_cold (-8.31 against -8.39 dBm) and
+leads it by 2.44 dB at tt (``make compression`` at d996fac). The 3 dB stretch of
+iip3_step would need about 150 ohm a side, which takes S11 at 2.1 GHz past its row first and the
+low-current gain under 8 dB after, so it is out of reach with this lever.
+
+Retuning the input by shrinking Cx, to give high gain back the off switch's capacitance, lowered
+high gain's IIP3 instead (5.04 to 4.86 dBm at tt, 7.18 to 7.05 dBm at fast_cold with Cx at
+17.4 um, extracted) and took ``tilt_hg`` to 1.05 dB at fast_cold with Cx at 17 um. Cx stays at
+18 um.
+
 Bench times on the extracted core
 ---------------------------------
 
@@ -598,9 +708,13 @@ The times were recorded with 115089d, and those of sparam and model with ac570d0
      - 147 to 155 s with two-tone transients on the other cores (commit 8ffeef4, in
        ``make twotone``); 24 to 31 s before the charge grid of each device (recorded with ac570d0)
    * - twotone, tones 100 MHz apart (``make twotone`` only)
-     - 600 to 988 s a run, 1064 s at 0.5 ps (commit 8ffeef4, eight simulations on 8 cores)
+     - 600 to 988 s a run, 1064 s at 0.5 ps (commit 8ffeef4, eight simulations on 8 cores);
+       789 to 1408 s, 1270 s at 0.5 ps (commit b351e0d, 13 simulations on 8 cores)
    * - twotone_close (``make twotone`` only)
      - 2221 to 3674 s a run, the longest at slow_cold in high gain (commit 8ffeef4, eight
+       simulations on 8 cores); 3247 to 4848 s (commit b351e0d, 13 simulations on 8 cores)
+   * - compression (``make compression`` only, schematic)
+     - 634 to 1061 s a case, 1063 s at 2.5 ps (commit d996fac, seven simulations beside other
        simulations on 8 cores)
 
 The function bench runs 20 times in a sign-off (four corners and 16 mismatch samples at tt) and

@@ -193,10 +193,15 @@ cover each case stand in the README and the datasheet, with the run that made th
        gain. The gain step is only 2.3 to 2.9 dB, and no row sees this, because iip3_lg clears
        -14 dBm by 14 dB.
      - serious
-     - Open. Low-current linearity redesign, guided by the model's IM3 share of each device:
-       lower the low mode's gate swing and raise its gain step within the power limit.
+     - A switched shunt at the M1 gates in low-current mode, each side a 30 um cmim, a 2 um by
+       1.6 um rppd and a 10 um NMOS to vss driven from hgb, with the tank shunt lightened to
+       1.8 kohm a side (design notes, Low-current linearity).
      - Own row ``iip3_step`` (model, low-current less high-gain IIP3, at least 0 dB at every
-       corner), and records of compression and two-tone IIP3 in both modes at tt and slow_cold.
+       corner): 3.03, 1.04, 0.99 and 3.99 dB at tt, slow_cold, slow_hot and fast_cold in the
+       sign-off run of b351e0d (extracted). ``make twotone`` at b351e0d puts the low mode over high
+       gain on the extracted transient at every corner and both spacings, and ``make
+       compression`` (schematic, d996fac) puts the low mode's input P1dB 2.44 dB over high
+       gain's at tt and 0.08 dB over it at slow_cold.
    * - R22
      - The start-up path stacks a PMOS threshold on an NMOS gate-source voltage. With the
        reference before the supply the pin and both M1 gates sit 0.22 to 0.24 V above their
@@ -259,9 +264,8 @@ cover each case stand in the README and the datasheet, with the run that made th
        resonance up by 8 to 13 %, so S11 at 1.9 GHz at tt reaches -9.6 to -6.7 dB once the real
        part is restored to 50 ohm a side (first-order estimate).
      - serious
-     - Open. Degeneration is no longer the preferred lever. If it is used, Cx returns on M1's
-       side of R or a switched gate-source capacitor retunes the low mode, and the model holds the
-       full source impedance. A switched shunt across the inputs is preferred.
+     - Not used. The switched input shunt was chosen instead (R21), so the source carries no
+       resistor and Cx is unchanged.
      - ``s11_lg`` at 1.9 and 2.1 GHz at every corner on the extracted core, and the model's input
        resistance in both modes.
    * - R28
@@ -270,18 +274,21 @@ cover each case stand in the README and the datasheet, with the run that made th
        Restoring the current takes ``vds_m1_min`` at slow_cold from 0.224 V to about 0.199 V
        (first-order estimates).
      - serious
-     - Open. A matching degeneration in the replica's source, shorted in high gain, or unequal
-       cascode sections that give node x back about 30 mV in low-current mode.
-     - ``vds_m1_min`` and ``current_ratio`` at every corner, in both modes.
+     - Not used, so the replica sees no drop and the core keeps its current. The cascode sections
+       stay equal.
+     - ``vds_m1_min`` and ``current_ratio`` at every corner, in both modes: 0.224 V (slow_cold)
+       and 0.513 at most (fast_cold) in the sign-off run of b351e0d.
    * - R29
      - The gain step was budgeted at the source, not at the pins. Gain at the pins goes as 1/Rin
        at resonance, so raising the low mode's Rin from 63 to 74 ohm to 100 ohm costs 2.6 to
        4.0 dB there, and with a stronger shunt as well low-current gain at slow_hot falls to 6.1
        to 8.1 dB against the 8 dB limit (first-order estimates).
      - serious
-     - Open. The step is budgeted at the pins from the slow_hot case, the input change sized
-       first and the tank shunt last, and the step printed at every corner.
-     - ``gain_lg`` at every corner on the extracted core, with the step printed.
+     - The step is budgeted at the pins. The input shunt was sized first, from S11 at 2.1 GHz,
+       and the tank shunt lightened last, which gave the low mode back 0.4 dB.
+     - ``gain_lg`` at every corner on the extracted core, 10.34 dB at worst (fast_cold), and the
+       gain step at the pins printed by the model bench (``gain_step``), 6.68 to 7.15 dB, both in
+       the sign-off run of b351e0d.
    * - R30
      - A pin 0.1 V high still gives the inrush, and power-up in low-current mode doubles it. A
        review run on the schematic with hg held low read a peak of 3.94 times the settled
@@ -298,10 +305,12 @@ cover each case stand in the README and the datasheet, with the run that made th
        so high-gain gain at the pins falls 1.2 to 2.1 dB and its noise figure rises 0.15 to
        0.25 dB (first-order estimates).
      - moderate
-     - Open. Any switch in the signal path is sized from its on-resistance and capacitance, both
-       carried in the high-gain budgets, and levers whose off state adds little capacitance are
-       preferred.
-     - ``gain_hg``, ``nf_hg`` and ``tilt_hg`` at every corner on the extracted core.
+     - No switch sits in the source. The shunt's 10 um switch lies behind the shunt's cmim and
+       rppd, so high gain sees its off capacitance and the shunt's wiring (about 11 fF on each gate
+       and 15 fF on the node behind the cmim, extracted). A 20 um switch cost high gain 0.12 dB of
+       IIP3 at fast_cold on the schematic.
+     - ``gain_hg``, ``nf_hg`` and ``tilt_hg`` at every corner on the extracted core: 17.29 dB,
+       2.70 dB and 0.86 dB at worst in the sign-off run of b351e0d.
    * - R32
      - The common-mode input has almost no loss near 150 MHz. ``make`` on a clean clone of 2812ce5
        ended in error, because ``k_cm_lg`` read -13.4 on the schematic at tt, where \|Scc11\|
@@ -364,12 +373,14 @@ cover each case stand in the README and the datasheet, with the run that made th
        about 1.2 dB and pass the row with the low mode unchanged (first-order estimates).
      - serious
      - The model's step between the modes is held within 0.5 dB of the transient's at every
-       corner. High gain keeps its current and its transient IIP3, and the record after the
-       low-current redesign shows the low mode at or above high gain; these two are for the
-       redesign.
+       corner. High gain keeps its current. Its transient IIP3 held or rose at the slow corners
+       (0.65 and 0.79 dBm against 0.61 and 0.71 in the record of 8ffeef4) but fell at tt (5.01
+       against 5.05) and fast_cold (7.15 against 7.41), because the off shunt's capacitance at the
+       gates improves high gain's match there (S11 -14.17 against -13.31 dB, gain 17.29 against
+       17.16 dB at fast_cold). signoff/pending lists it.
      - ``make twotone``, which fails a step more than 0.5 dB from the transient's. In the record
-       of R33 the step agrees within 0.23 dB at every corner for the specification's tones and
-       within 0.39 dB with the tones 20 MHz apart.
+       of b351e0d the model's step lies within 0.12 dB of the transient's at every corner and at
+       both spacings.
    * - R37
      - The input shunt detunes, and the 3 dB aims lie past the gain and S11 rows. Each side's gate
        branch is about 24 to 30 - j92 ohm, so a shunt adds 0.55 to 0.7 ohm of reactance for each
@@ -377,10 +388,13 @@ cover each case stand in the README and the datasheet, with the run that made th
        3.4 dB of gain), and the 3 dB stretch about 150 ohm, which takes the low-current gain to
        5.9 to 6.5 dB against 8 dB and S11 at 2.1 GHz to -7.3 dB (first-order estimates).
      - moderate
-     - Open. With the low-current redesign: the shunt sized for input P1dB parity, retuned if the
-       band needs it, both tilt rows held, and the stretch recorded as out of reach with this
-       analysis if it is.
-     - ``gain_lg``, ``s11_lg`` and ``tilt_lg`` at every corner on the extracted core.
+     - The shunt is sized from S11 at 2.1 GHz at slow_cold, which bounds it before input P1dB
+       parity does, and it is not retuned, because the detuning is what lowers the gate swing.
+       The 3 dB stretch of ``iip3_step`` is out of reach with this lever (design notes,
+       Low-current linearity).
+     - ``gain_lg``, ``s11_lg`` and ``tilt_lg`` at every corner on the extracted core: 10.34 dB,
+       -8.29 dB and 0.40 dB at worst in the sign-off run of b351e0d. ``iip3_step_stretch`` is
+       printed unmet at 0.99 dB (slow_hot).
    * - R38
      - Nets shared by both sides would enter the half circuits at half their weight. A net joined
        to both sides (the taps, vcas, vcasb, the M1 bias net) carries the current of both halves;
@@ -408,8 +422,8 @@ cover each case stand in the README and the datasheet, with the run that made th
      - A row taken from a make target at one corner would not gate. If ``iip3_step`` came from a
        transient that CI does not run, a later regression would pass.
      - moderate
-     - Open. ``iip3_step`` comes with the low-current redesign. It is taken from the model bench,
-       which CI runs at every corner, now that the model's step agrees with the extracted
-       transient's within 0.23 dB at every corner for the specification's tones and within 0.39 dB
-       at both spacings.
-     - The sign-off run's ``iip3_step`` at every corner, with its source named (not built).
+     - ``iip3_step`` is taken from the model bench, which CI runs at every corner, since the
+       model's step agrees with the extracted transient's within 0.12 dB at every corner and both
+       spacings (record of b351e0d). No transient bench was added to CI.
+     - The sign-off run's ``iip3_step`` at every corner (model on the extracted netlist), and the
+       planted fault that drives the shunt switches from hg, which ``iip3_step`` catches.

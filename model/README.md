@@ -18,6 +18,8 @@ Every element of lna_core that touches a p-side signal net is taken from the net
 | ga, gb | gap, gbp | gates of cascode sections A and B |
 | out | outp | output, load coil, tank and the next stage's 150 fF |
 | sh | shp | inner end of the tank shunt resistor |
+| ic | icp | input shunt, between its cmim and its rppd |
+| iw | iwp | input shunt, between its rppd and its switch |
 
 Nets are matched by name, so the schematic's hierarchical names (xcascode.gap) and the extracted netlist's flat names (xcascode_gap) give the same node.
 
