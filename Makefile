@@ -44,8 +44,8 @@ model: $(PYTHON) layout
 twotone: $(PYTHON) layout
 	$(PYTHON) bench/twotone.py
 
-# input 1 dB compression point of both modes at tt and slow_cold on the schematic, about an hour on
-# 8 cores. bench/compression.py without --schematic runs the extracted core in segments, for hours
+# input 1 dB compression point of both modes at tt and slow_cold on the schematic, about 20 minutes
+# on 8 cores. bench/compression.py without --schematic runs the extracted core in segments, for hours
 compression: $(PYTHON)
 	$(PYTHON) bench/compression.py --schematic
 

@@ -348,8 +348,9 @@ within 0.03 dB of gain and 2 mV of bias. In high gain the levels from -2 dBm (tt
 (slow_cold) up, 2.7 dB and more into compression, still move node x's mean by 2.2 to 3.8 mV over
 their second half while their gain moves under 0.02 dB, which the script reports as unsettled and
 ends with an error. The extracted core was not run to an end. Its segments were stopped after a
-few minutes, because beside the two-tone record they would have taken hours (an estimate from the
-two-tone runs' time per simulated nanosecond).
+few minutes, because they would have taken hours. A short extracted run of three levels at tt took 1290 s,
+about 8 times the schematic's time per time point, which puts a whole extracted plan near 2.6 to
+3.1 hours a case.
 
 Stability
 ---------
