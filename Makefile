@@ -1,6 +1,6 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/lna.toml
-BENCHES := ac noise sparam power startup startup_lg function model
+BENCHES := ac noise sparam power startup startup_lg pins function model
 
 # the kit's pcells need a python with the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)

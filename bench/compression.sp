@@ -6,10 +6,11 @@ vsupply vdd 0 {vdd}
 xreference vdd irefo reference
 viref irefo iref 0
 
-* the mode pin is driven by a kit inverter, so its input is the inverse of hg
+* mode and enable pins, each driven by a kit inverter whose input is the pin's inverse
 .param highgain=1
 vmode hgb 0 {vdd*(1-highgain)}
 xdrive hg hgb vdd 0 sg13g2_inv_1
+xenable en 0 vdd 0 sg13g2_inv_1
 
 * level plan in dBm of available power from the 100 ohm source: the small-signal level, then count
 * levels from first in steps of step. Each level holds for hold after a linear ramp of ramp
@@ -25,7 +26,7 @@ bsource src 0 v = v(amplitude) * sin(2*pi*frequency*time)
 rsource src single 100 temp=16.85
 xbalun single inp inn 0 balun
 
-xdut inp inn outp outn hg iref vdd 0 lna
+xdut inp inn outp outn hg en iref vdd 0 lna
 cloadp outp 0 150f
 cloadn outn 0 150f
 

@@ -9,6 +9,7 @@ viref irefo iref 0
 * mode: high gain, low current from 1.1 us, high gain again from 2.0 us
 vmode hgb 0 pwl(0 0 1.1u 0 1.1001u {vdd} 2.0u {vdd} 2.0001u 0)
 xdrive hg hgb vdd 0 sg13g2_inv_1
+xenable en 0 vdd 0 sg13g2_inv_1
 
 * -30 dBm available at 2.0 GHz, on only around each window
 .param tone=28.284m
@@ -19,7 +20,7 @@ xbalun single inp inn 0 balun
 
 vgate gate 0 pwl(0 0 1.0u 0 1.0001u 1 1.02u 1 1.0201u 0 1.9u 0 1.9001u 1 1.92u 1 1.9201u 0 2.8u 0 2.8001u 1 2.82u 1 2.8201u 0)
 
-xdut inp inn outp outn hg iref vdd 0 lna
+xdut inp inn outp outn hg en iref vdd 0 lna
 cloadp outp 0 150f
 cloadn outn 0 150f
 

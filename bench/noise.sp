@@ -8,13 +8,14 @@ viref irefo iref 0
 
 vmode hgb 0 0
 xdrive hg hgb vdd 0 sg13g2_inv_1
+xenable en 0 vdd 0 sg13g2_inv_1
 
 * the source resistor is held at 290 K at every corner
 vsource src 0 dc 0 ac 1
 rsource src single 100 temp=16.85
 xbalun single inp inn 0 balun
 
-xdut inp inn outp outn hg iref vdd 0 lna
+xdut inp inn outp outn hg en iref vdd 0 lna
 cloadp outp 0 150f
 cloadn outn 0 150f
 

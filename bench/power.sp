@@ -9,7 +9,9 @@ vpin supply vdd 0
 xreference supply irefo reference
 viref irefo iref 0
 vmode hgb 0 pwl(0 0 1.3u 0 1.3001u {vdd})
-xdrive hg hgb supply 0 sg13g2_inv_1
+* both pin drivers on the measured supply, so that the pull-downs count in the power
+xdrive hg hgb vdd 0 sg13g2_inv_1
+xenable en 0 vdd 0 sg13g2_inv_1
 
 * settled windows, one in each mode
 vgate gate 0 pwl(0 0 1.0u 0 1.0001u 1 1.2u 1 1.2001u 0 2.3u 0 2.3001u 1 2.5u 1)
@@ -18,7 +20,7 @@ vgate gate 0 pwl(0 0 1.0u 0 1.0001u 1 1.2u 1 1.2001u 0 2.3u 0 2.3001u 1 2.5u 1)
 rsource single 0 100 temp=16.85
 xbalun single inp inn 0 balun
 
-xdut inp inn outp outn hg iref vdd 0 lna
+xdut inp inn outp outn hg en iref vdd 0 lna
 cloadp outp 0 150f
 cloadn outn 0 150f
 

@@ -9,6 +9,7 @@ viref irefo iref 0
 .param highgain=1
 vmode hgb 0 {vdd*(1-highgain)}
 xdrive hg hgb vdd 0 sg13g2_inv_1
+xenable en 0 vdd 0 sg13g2_inv_1
 
 * sp takes every port in the circuit, so the port set not in use is renumbered
 * above the active one and cut off by 1e12 ohm bench resistors
@@ -40,7 +41,7 @@ rportoutn portoutn blockn {rfour}
 cblockp outp blockp 1u
 cblockn outn blockn 1u
 
-xdut inp inn outp outn hg iref vdd 0 lna
+xdut inp inn outp outn hg en iref vdd 0 lna
 cloadp outp 0 150f
 cloadn outn 0 150f
 

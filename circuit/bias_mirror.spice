@@ -1,5 +1,5 @@
 * wide-swing cascode mirror
-.subckt bias_mirror vb vcas rsw vdd vss
+.subckt bias_mirror vb vcas rsw en vdd vss
 * replica cascode near the current density of m3. the replicas carry dc
 * only and take the plain model: with the rf model their gate nets would mark
 * every device on vb and vcas as rf after extraction, and the start-up pmos,
@@ -18,7 +18,11 @@ xm1s r vb rsw vss sg13_lv_nmos w=4.8u l=0.13u ng=2
 * and the replica cascode tolerates triode at fast_cold
 xrv vdd vcas vss rppd w=1u l=3u
 xmc3 vcas vcas c vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmc1 c vcas vss vss sg13_lv_nmos w=1u l=4u ng=1
+xmc1 c vcas f vss sg13_lv_nmos w=1u l=4u ng=1
+
+* footer, cut in power-down. under 3 mV at the branch's 45 uA, where a header from vdd would
+* take 25 to 30 um for the same drop
+xmf f en vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * start-up path, holds the pin at the low-current bias while vcas is low.
 * m3r takes the reference current only once vcas nears 0.5 V, while a pmos

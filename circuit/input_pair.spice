@@ -12,24 +12,22 @@ xrbn vb g1n vss rppd w=0.5u l=19u
 xcxp g1p sp cap_cmim w=18u l=18u
 xcxn g1n sn cap_cmim w=18u l=18u
 
-* m1, 9 x 8 fingers of 2 um a side. the instance is repeated because
+* m1, 8 x 9 fingers of 2 um a side. the instance is repeated because
 * each rf instance carries about 40 ohm of gate resistance
-xm1p1 xp g1p sp vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1p2 xp g1p sp vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1p3 xp g1p sp vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1p4 xp g1p sp vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1p5 xp g1p sp vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1p6 xp g1p sp vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1p7 xp g1p sp vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1p8 xp g1p sp vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1p9 xp g1p sp vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1n1 xn g1n sn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1n2 xn g1n sn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1n3 xn g1n sn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1n4 xn g1n sn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1n5 xn g1n sn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1n6 xn g1n sn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1n7 xn g1n sn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1n8 xn g1n sn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
-xm1n9 xn g1n sn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
+xm1p1 xp g1p sp vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+xm1p2 xp g1p sp vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+xm1p3 xp g1p sp vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+xm1p4 xp g1p sp vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+xm1p5 xp g1p sp vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+xm1p6 xp g1p sp vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+xm1p7 xp g1p sp vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+xm1p8 xp g1p sp vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+xm1n1 xn g1n sn vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+xm1n2 xn g1n sn vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+xm1n3 xn g1n sn vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+xm1n4 xn g1n sn vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+xm1n5 xn g1n sn vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+xm1n6 xn g1n sn vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+xm1n7 xn g1n sn vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+xm1n8 xn g1n sn vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
 .ends input_pair

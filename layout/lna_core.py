@@ -10,18 +10,21 @@ if not os.environ.get("PDK_ROOT"):
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401
+from rules import subckt_ports  # noqa: E402
 
 # device sizes per block, in um, kept equal to the schematic:
 # transistors (w, ng) or (w, ng, l), resistors (w, l) or (w, l, bends), capacitors the side of a square cmim
 SIZES = {
-    "input_pair": {"m1": (16, 8), "m1_count": 9, "cdc": 50, "cx": 18, "rb": (0.5, 19)},
+    "input_pair": {"m1": (18, 9), "m1_count": 8, "cdc": 50, "cx": 18, "rb": (0.5, 19)},
     "cascode_pair": {"m3a": [(24, 12)], "m3b": [(24, 12)], "plain": "b", "cc": 18, "rc": (0.5, 19)},
-    "bias_mirror": {"m3r": (2, 1), "m1r": (4, 2), "m1s": (4.8, 2), "mc3": (0.5, 1), "mc1": (1, 1, 4),
+    "bias_mirror": {"m3r": (2, 1), "m1r": (4, 2), "m1s": (4.8, 2), "mc3": (0.5, 1), "mc1": (1, 1, 4), "mf": (4, 2),
                     "msp": (32, 16), "msr": (4, 2), "mss": (4.8, 2), "rsd": (0.5, 25, 7), "csd": 30, "rv": (1, 3),
                     "cvb": 20, "cres": 30},
     "output_tank": {"rl": (4, 3), "ct": 16},
-    "mode_switch": {"invp": (1, 1), "invn": (0.5, 1), "mrs": (4, 2), "mbs": (2, 1), "mbd": (1, 1),
-                    "rsh": (4, 28), "msh": (40, 10), "csi": 30, "rsi": (2, 1.6), "msi": (10, 5)},
+    "mode_switch": {"pdh": (0.15, 1, 40), "pde": (0.15, 1, 40), "nap": (1, 1), "nbp": (1, 1), "nan": (1, 1),
+                    "nbn": (1, 1), "enp": (1, 1), "enn": (0.5, 1), "mvb": (4, 2), "mrs": (4, 2), "mbs": (2, 1),
+                    "mbd": (1, 1), "rsh": (4, 28), "msh": (20, 5), "csi": 30, "rsi": (2, 1.6), "msi": (10, 5),
+                    "chg": 12, "cen": 12, "hip": (1, 1), "hin": (0.5, 1)},
 }
 
 LAYERS = {
@@ -41,6 +44,9 @@ LINE = 1.64  # topmetal1 width and space
 # equal rf transistors abut with their guard ring columns on top of each other. a mirrored or
 # unequal neighbour puts its ring contacts elsewhere in the column, so it keeps this gap instead
 GAP = 1.2
+
+# half the width of the column between the halves of the input row that holds the replicas
+REPLICAS = 3.8
 
 
 def snap(value):
@@ -225,6 +231,8 @@ def mos(drawing, kind, x, y, size, mirror=False, up=True):
     for box in sorted((box for box in device.boxes("metal1") if box.height() > 0.2), key=lambda box: box.left):
         if not stripes or abs(box.left - stripes[-1].left) > 0.01:
             stripes.append(box)
+    if mirror:
+        stripes.reverse()
     poly = sorted({(box.left, box.right) for box in device.boxes("poly")})
     sign = 1 if up else -1
     edge = active.top if up else active.bottom
@@ -251,12 +259,14 @@ def mos(drawing, kind, x, y, size, mirror=False, up=True):
     low, high = span(0.95, 0.3)
     for stripe in drains:
         drawing.box("metal1", stripe.left, min(stripe.bottom, low), stripe.right, max(stripe.top, high))
-    device.drain_bar = drawing.box("metal1", drains[0].left, low, drains[-1].right, high)
+    device.drain_bar = drawing.box("metal1", min(box.left for box in drains), low, max(box.right for box in drains),
+                                   high)
     far = active.bottom if up else active.top
     low, high = sorted((far - sign * 0.5, far - sign * 0.8))
     for stripe in sources:
         drawing.box("metal1", stripe.left, min(stripe.bottom, low), stripe.right, max(stripe.top, high))
-    device.source_bar = drawing.box("metal1", sources[0].left, low, sources[-1].right, high)
+    device.source_bar = drawing.box("metal1", min(box.left for box in sources), low,
+                                    max(box.right for box in sources), high)
     device.active = active
     return device
 
@@ -332,50 +342,101 @@ def bus(drawing, y, xs):
     drawing.hwire("metal2", min(xs) - 0.3, max(xs) + 0.3, y, 0.4)
 
 
+def cross(drawing, metal, bridge, y_left, y_right, width, reach):
+    """two trunks that trade heights at the axis: the one from y_left to y_right jogs on its own metal,
+    the other is bridged on the next metal between -reach and reach"""
+    cut = min(METALS.index(metal), METALS.index(bridge))
+    half = width / 2
+    margin = CUTS[cut][3]
+    middle = (y_left + y_right) / 2
+    drawing.box(metal, -half, min(y_left, y_right) - half, half, max(y_left, y_right) + half)
+    for x, y in ((-reach, y_right), (reach, y_left)):
+        drawing.box(bridge, x - half, min(y, middle) - half, x + half, max(y, middle) + half)
+        drawing.cuts(cut, x - half + margin, y - half + margin, x + half - margin, y + half - margin)
+    drawing.box(bridge, -reach - half, middle - half, reach + half, middle + half)
+
+
+def trunks(drawing, metal, bridge, heights, width, reach, outer, straight):
+    """the p and n trunks of a row whose mirror image trades the sides: each side's trunk lies near the
+    row (heights[0]) in its own half and far in the other, out to outer[side] in each, and the side
+    named straight jogs where the two cross"""
+    for side, sign in (("p", -1), ("n", 1)):
+        end = 0 if side == straight else reach - width / 2
+        for level, toward in ((0, sign), (1, -sign)):
+            x = outer[side][level]
+            drawing.hwire(metal, min(x, toward * end), max(x, toward * end), heights[level], width)
+    cross(drawing, metal, bridge, *(heights if straight == "p" else heights[::-1]), width, reach)
+
+
+def pulldown(drawing, x, y, size, mirror=False, tab=1):
+    """a long nmos lying along x, its source at the left end (right when mirrored) and its gate taken
+    out on a poly tab above (tab=1) or below (tab=-1) it, 4 um in from the source end"""
+    width, fingers, length = size
+    device = drawing.place("nmos", {"w": um(width), "l": um(length), "ng": str(fingers)}, x, y, mirror)
+    pads = sorted(device.boxes("metal1"), key=lambda box: box.left)
+    device.source_pad, device.drain_pad = pads[::-1] if mirror else pads
+    gate = device.largest("poly")
+    x = gate.right - 4.0 if mirror else gate.left + 4.0
+    edge = gate.top if tab > 0 else gate.bottom
+    drawing.box("poly", x - 0.2, edge, x + 0.2, edge + tab * 0.6)
+    y = edge + tab * 0.35
+    drawing.box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    device.gate_pad = drawing.box("metal1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    return device
+
+
 # blocks
 
-def input_pair(drawing):
-    """m1 interdigitated in one row with a dummy at each end, gates and sources below, node x above;
-    cx under the row, cdc and rb outside it"""
+def input_pair(drawing, tracks):
+    """m1 in one row, common-centroid with a dummy at each end and the replicas between the halves;
+    gates and sources below, node x above; cx under the row, cdc and rb outside it"""
     sizes = SIZES["input_pair"]
     count = sizes["m1_count"] + 1
-    edges = half_row([sizes["m1"]] * count)
+    edges = [(left + GAP / 2 - REPLICAS, cell) for left, cell in half_row([sizes["m1"]] * count)]
     half = -edges[-1][0]
+
+    # from the axis outward the p half runs p n n p p n n p and the n half mirrors it with the sides
+    # traded, so the centroids meet on the axis. a side's trunks lie near the row (level 0) in its own
+    # half and farther out in the other
     row = []
-    # from the left: a dummy, then p and n alternating, mirrored about the axis
-    for index in range(2 * count):
-        mirrored = index >= count
-        left, cell = edges[index - count] if mirrored else edges[count - 1 - index]
-        dummy = index in (0, 2 * count - 1)
-        device = rf_nmos(drawing, -left - cell if mirrored else left, 0, *sizes["m1"], mirror=mirrored,
-                         bars=not dummy)
-        device.side = None if dummy else "pn"[index % 2 == 0]
-        if dummy:
-            # gate, source and drain on the guard ring
-            stripes, ring, guard = device.stripes, device.gate_ring, device.guard
-            drawing.box("metal2", stripes[0].left, device.gate_pad.bottom, stripes[0].right, stripes[-1].top)
-            drawing.box("metal1", guard.left + 0.2, ring.center().y - 0.5, ring.left + 0.2, ring.center().y + 0.5)
-        row.append(device)
+    for own, sign in (("p", -1), ("n", 1)):
+        for index, (left, cell) in enumerate(edges):
+            dummy = index == count - 1
+            device = rf_nmos(drawing, left if sign < 0 else -left - cell, 0, *sizes["m1"], mirror=sign > 0,
+                             bars=not dummy)
+            device.side = None
+            if dummy:
+                # gate, source and drain on the guard ring
+                stripes, ring, guard = device.stripes, device.gate_ring, device.guard
+                drawing.box("metal2", stripes[0].left, device.gate_pad.bottom, stripes[0].right, stripes[-1].top)
+                drawing.box("metal1", guard.left + 0.2, ring.center().y - 0.5, ring.left + 0.2,
+                            ring.center().y + 0.5)
+            else:
+                device.level = int("pnnp"[index % 4] != "p")
+                device.side = own if device.level == 0 else "pn"[own == "p"]
+            row.append(device)
     top = row[0].bbox().top
-    gate_y = {"p": -1.4, "n": -2.6}
-    source_y = {"p": -4.2, "n": -5.8}
-    drain_y = {"p": top + 1.4, "n": top + 3.0}
+    gate_y, source_y, drain_y = (-1.4, -2.6), (-4.2, -5.8), (top + 1.4, top + 3.0)
+    outer = {"p": [0, 0], "n": [0, 0]}
     for device in row:
         if device.side:
-            run_bars(drawing, device, source_y[device.side], drain_y[device.side], gate_y[device.side])
-    nets = {"half": half, "top": top, "drain_y": drain_y, "row": row}
+            run_bars(drawing, device, source_y[device.level], drain_y[device.level], gate_y[device.level])
+            box = device.bbox()
+            x = box.left if box.center().x < 0 else box.right
+            if abs(x) > abs(outer[device.side][device.level]):
+                outer[device.side][device.level] = x
+    nets = {"half": half, "top": top, "drain_y": drain_y, "row": row, "outer": outer}
+    nets["rsw_y"] = replicas(drawing, tracks)
 
     low = -8.0 - cmim_outline(sizes["cx"])
+    gates = {side: list(ends) for side, ends in outer.items()}
+    sources = {side: list(ends) for side, ends in outer.items()}
+    gy, sy = gate_y[0], source_y[0]
     for side, sign in (("p", -1), ("n", 1)):
-        devices = [device for device in row if device.side == side]
-        left = min(device.bbox().left for device in devices)
-        right = max(device.bbox().right for device in devices)
-        gy, sy = gate_y[side], source_y[side]
-
         # gate node: a stack beside the row
         stack_x = sign * (half + 5)
         drawing.stack("metal1", "topmetal1", stack_x - 0.9, gy - 0.9, stack_x + 0.9, gy + 0.9)
-        drawing.hwire("metal1", min(left, stack_x), max(right, stack_x), gy, 0.6)
+        gates[side][0] = stack_x
 
         # cx under the row, its bottom plate on the source trunk
         inner = sign * 13
@@ -386,10 +447,9 @@ def input_pair(drawing):
         drawing.box("topmetal1", stack_x, gy - 0.9, strip + (2.0 if sign < 0 else 0), gy + 0.9)
         bottom = cx.bottom_plate
         tab = drawing.box("metal5", bottom.left + 3, bottom.top - 1, bottom.right - 3, sy + 0.6)
-        drawing.hwire("metal4", min(left, tab.left), max(right, tab.right), sy, 1.2)
         drawing.cuts(3, tab.left + 0.05, sy - 0.55, tab.right - 0.05, sy + 0.55)
+        sources[side][0] = sign * max(abs(sources[side][0]), abs(tab.left), abs(tab.right))
         nets["s" + side] = (tab.center().x, sy)
-        nets["x" + side] = (left, right)
 
         # cdc outside, its bottom plate on the gate node
         inner = sign * (half + 11)
@@ -406,19 +466,57 @@ def input_pair(drawing):
         rb = rppd(drawing, sign * (half + 2.2), low + 0.33, sizes["rb"])
         drawing.vwire("metal1", rb.ends[1].center().x, rb.ends[1].bottom, gy, 0.46)
         nets["rb" + side] = rb.ends[0]
+    trunks(drawing, "metal1", "metal2", gate_y, 0.6, 1.0, gates, "p")
+    trunks(drawing, "metal4", "metal5", source_y, 1.2, 1.8, sources, "p")
     return nets
+
+
+def replicas(drawing, tracks):
+    """m1r and m1s side by side under m3r, on the axis between the halves of the input row: sources
+    down, the shared drain r up into the source of m3r, the gates and the axis tracks over them;
+    returns the height of the rsw stack"""
+    sizes = SIZES["bias_mirror"]
+    # the two tops level, so that one bar joins the drains; m3r with its gate contact under the vcas
+    # track and its source bar on that bar
+    m1s = mos(drawing, "nmos", 0.88, 0.92, sizes["m1s"], mirror=True)
+    m1r = mos(drawing, "nmos", -2.2, 1.32, sizes["m1r"])
+    r = drawing.box("metal1", m1r.drain_bar.left, m1r.drain_bar.bottom, m1s.drain_bar.right, m1s.drain_bar.top)
+    m3r = mos(drawing, "nmos", tracks["vcas"] + 0.73, r.bottom + 0.62, sizes["m3r"])
+
+    # m1r to the guard ring of the row, m1s to rsw
+    bar = m1r.source_bar
+    drawing.box("metal1", -REPLICAS - 0.28, bar.bottom, bar.left, bar.top)
+    rsw_y = m1s.source_bar.center().y
+    x = tracks["rsw"]
+    drawing.stack("metal1", "metal2", x - 0.3, rsw_y - 0.3, x + 0.3, rsw_y + 0.3)
+
+    # vb to both gates on metal2 and to the drain of m3r, vcas to its gate
+    y = m1r.gate_pad.center().y
+    for pad in (m1r.gate_pad, m1s.gate_pad):
+        drawing.stack("metal1", "metal2", pad.center().x - 0.3, y - 0.3, pad.center().x + 0.3, y + 0.3)
+    drawing.hwire("metal2", m1r.gate_pad.center().x, m1s.gate_pad.center().x, y, 0.4)
+    drawing.via(1, tracks["vb"], y)
+    drain = m3r.drain_bar
+    drawing.box("metal1", tracks["vb"] - 0.3, drain.bottom, drain.right, drain.top)
+    for name, y in (("vb", drain.center().y), ("vcas", m3r.gate_pad.center().y)):
+        x = tracks[name]
+        drawing.stack("metal1", "metal2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        drawing.via(1, x, y)
+    return rsw_y
 
 
 def cascode_pair(drawing, pair):
     """m3 row above node x, coupling capacitors beside it, the crossings on the node x side"""
     sizes = SIZES["cascode_pair"]
-    # node x: the m3 sources land on their own pair of trunks above those of the m1 drains, so that
-    # no m1 bar meets an m3 bar; the cc bottom plates join each pair
-    low_y = pair["drain_y"]
-    x_y = {"n": low_y["n"] + 1.6, "p": low_y["n"] + 3.2}
-    # crossings from the bottom: b from p, b from n, a from p, a from n
-    line_y = [x_y["p"] + 1.8 + LINE / 2 + index * 2 * LINE for index in range(4)]
-    crossing = {"pb": 0, "nb": 1, "pa": 2, "na": 3}
+    # node x: the m3 sources land on a trunk of their own above those of the m1 drains, so that no m1
+    # bar meets an m3 bar; the cc bottom plates join the two
+    low_y = pair["drain_y"][0]
+    x_y = pair["drain_y"][1] + 1.6
+    # crossings from the bottom, b then a. each line lies on the lower height of its section on its own
+    # side and on the upper one across the axis, so that the two lines of a section mirror each other
+    line_y = [x_y + 1.8 + LINE / 2 + index * 2 * LINE for index in range(4)]
+    heights = {"b": line_y[0:2], "a": line_y[2:4]}
+    straight = {"b": "p", "a": "n"}
     gate_y = {"b": line_y[-1] + LINE / 2 + 1.2, "a": line_y[-1] + LINE / 2 + 2.4}
     base = gate_y["a"] + 1.4
 
@@ -440,10 +538,10 @@ def cascode_pair(drawing, pair):
             device.side, device.section, device.plain = side, section, index in plain
             devices.append(device)
     top = max(device.bbox().top for device in devices)
-    out_y = {"p": top + 1.4, "n": top + 3.0}
+    out_y = top + 1.4
     for device in devices:
         wire = plain_bars if device.plain else run_bars
-        wire(drawing, device, x_y[device.side], out_y[device.side], gate_y[device.section])
+        wire(drawing, device, x_y, out_y, gate_y[device.section])
     edge = -edges[-1][0]
     nets = {"edge": edge, "base": base, "out_y": out_y, "gate_y": gate_y, "rc_top": {}, "cap_x": {},
             "x_y": x_y, "line_y": line_y}
@@ -461,31 +559,38 @@ def cascode_pair(drawing, pair):
 
     # cc: bottom plate on node x of its own side, top plate across the axis to the opposite gates
     outline = cmim_outline(sizes["cc"])
+    reach = 2 * LINE + 0.02
     for name, sign in (("p", -1), ("n", 1)):
         for section, offset in (("a", 0), ("b", outline + 2.0)):
             inner = sign * (edge + 10.0 + offset)
             cap = cmim(drawing, min(inner, inner + sign * outline), base - 0.6, sizes["cc"])
             bottom, plate = cap.bottom_plate, cap.top_plate
             middle = plate.center().x
-            low = low_y[name] - 0.6
+            low = low_y - 0.6
             if sign < 0:
                 tab = drawing.box("metal5", bottom.left + 1, low, middle - 1, bottom.bottom + 1)
                 strip = (middle + 1, plate.right - 0.5)
             else:
                 tab = drawing.box("metal5", middle + 1, low, bottom.right - 1, bottom.bottom + 1)
                 strip = (plate.left + 0.5, middle - 1)
-            for xy in (low_y[name], x_y[name]):
+            for xy in (low_y, x_y):
                 drawing.cuts(3, tab.left + 0.05, xy - 0.55, tab.right - 0.05, xy + 0.55)
             nets["cap_x"][name + section] = (tab.left, tab.right)
-            ly = line_y[crossing[name + section]]
-            target = -sign * stack_x[section]
-            drawing.box("topmetal1", strip[0], ly - LINE / 2, strip[1], plate.bottom + 1)
-            drawing.box("topmetal1", min(strip[0], target - 0.9), ly - LINE / 2, max(strip[1], target + 0.9),
-                        ly + LINE / 2)
-            drawing.stack("metal2", "topmetal1", target - 0.9, ly - LINE / 2, target + 0.9, ly + LINE / 2)
+            own, far = heights[section]
+            end = 0 if name == straight[section] else sign * (reach - LINE / 2)
+            across = -sign * stack_x[section]
+            drawing.box("topmetal1", strip[0], own - LINE / 2, strip[1], plate.bottom + 1)
+            drawing.box("topmetal1", min(strip[0], end), own - LINE / 2, max(strip[1], end), own + LINE / 2)
+            drawing.box("topmetal1", min(-end, across - 0.9), far - LINE / 2, max(-end, across + 0.9),
+                        far + LINE / 2)
+            target, landing = across, far
+            drawing.stack("metal2", "topmetal1", target - 0.9, landing - LINE / 2, target + 0.9,
+                          landing + LINE / 2)
             gy = gate_y[section]
-            drawing.box("metal2", target - 0.3, ly, target + 0.3, gy + 0.3)
+            drawing.box("metal2", target - 0.3, landing, target + 0.3, gy + 0.3)
             drawing.cuts(0, target - 0.3, gy - 0.3, target + 0.3, gy + 0.3)
+    for section, ends in heights.items():
+        cross(drawing, "topmetal1", "metal5", *(ends if straight[section] == "p" else ends[::-1]), LINE, reach)
     nets["cap_top"] = base - 0.6 + outline
 
     # bias isolation beyond the b caps: for each section a pair of rc-sized segments a side, joined
@@ -506,34 +611,37 @@ def cascode_pair(drawing, pair):
 
 
 def bias_mirror(drawing, vb_y):
-    """one row of plain transistors below the iref trunk, its buses in between; m1r and m1s on
-    either side of the axis, the start-up pmos at the right end and its gate delay under the vss band"""
+    """one row of plain transistors below the iref trunk, its buses in between; the vcas branch on the
+    left over its footer, the start-up pmos at the right end and its gate delay under the vss band"""
     sizes = SIZES["bias_mirror"]
-    lines = {name: vb_y - 0.9 * index for index, name in enumerate(["vb", "vcas", "r", "rsw", "s", "c"])}
+    lines = {name: vb_y - 0.9 * index for index, name in enumerate(["vb", "vcas", "en", "s", "c"])}
     lines["sg"] = vb_y + 0.9
     reach = {name: [] for name in lines}
     row_y = lines["c"] - 6.5
     active_y = row_y + 1.5
 
     # gates and drains up to the buses, sources down to the vss rail or sideways and up
+    mf = mos(drawing, "nmos", -20.2, active_y, sizes["mf"])
     mc1 = mos(drawing, "nmos", -17.0, active_y, sizes["mc1"])
     mc3 = mos(drawing, "nmos", -10.0, active_y, sizes["mc3"])
-    m3r = mos(drawing, "nmos", -6.0, active_y, sizes["m3r"])
-    m1r = mos(drawing, "nmos", -2.6, active_y, sizes["m1r"])
-    m1s = mos(drawing, "nmos", 1.28, active_y, sizes["m1s"], mirror=True)
     msr = mos(drawing, "nmos", 5.5, active_y, sizes["msr"])
     mss = mos(drawing, "nmos", 8.5, active_y, sizes["mss"])
     msp = mos(drawing, "pmos", 19.0, active_y, sizes["msp"])
-    for pad, name in ((mc1.drain_bar, "c"), (mc1.gate_pad, "vcas"), (mc3.drain_bar, "vcas"), (mc3.gate_pad, "vcas"),
-                      (m3r.drain_bar, "vb"), (m3r.gate_pad, "vcas"), (m1r.drain_bar, "r"), (m1r.gate_pad, "vb"),
-                      (m1s.drain_bar, "r"), (m1s.gate_pad, "vb"), (msr.drain_bar, "s"), (msr.gate_pad, "s"),
-                      (mss.drain_bar, "s"), (mss.gate_pad, "s"), (msp.gate_pad, "sg")):
+    for pad, name in ((mf.gate_pad, "en"), (mc1.drain_bar, "c"), (mc1.gate_pad, "vcas"), (mc3.drain_bar, "vcas"),
+                      (mc3.gate_pad, "vcas"), (msr.drain_bar, "s"), (msr.gate_pad, "s"), (mss.drain_bar, "s"),
+                      (mss.gate_pad, "s"), (msp.gate_pad, "sg")):
         reach[name].append(drop(drawing, pad, lines[name]))
     # the wide pmos has a source stripe under the middle of its drain bar, so it drops from its first drain
     reach["s"].append(drop(drawing, msp.drain_bar, lines["s"], msp.drain_bar.left + 0.08))
-    for device, x, name in ((msp, msp.active.right + 0.75, "vb"), (mc3, mc3.active.right + 0.75, "c"),
-                            (m3r, m3r.active.right + 0.75, "r"), (m1s, 0.5, "rsw")):
+    for device, x, name in ((msp, msp.active.right + 0.75, "vb"), (mc3, mc3.active.right + 0.75, "c")):
         reach[name].append(jog(drawing, device.source_bar, x, lines[name]))
+
+    # f: the footer's drain bar over to the source bar of mc1, left of the gate of mc1
+    x = mc1.gate_pad.left - 0.45
+    drain, source = mf.drain_bar, mc1.source_bar
+    drawing.box("metal1", drain.right - 0.1, drain.bottom, x + 0.15, drain.top)
+    drawing.box("metal1", x - 0.15, source.bottom, x + 0.15, drain.top)
+    drawing.box("metal1", x - 0.15, source.bottom, source.right, source.top)
     ntap = tap(drawing, "ntap1", msp.active.right + 1.2, msp.source_bar.bottom - 0.6)
     drawing.box("metal1", msp.source_bar.right - 0.1, msp.source_bar.bottom, ntap.pad.left + 0.1,
                 msp.source_bar.top)
@@ -545,10 +653,10 @@ def bias_mirror(drawing, vb_y):
 
     # vss rail under the row, substrate ties at both ends
     rail_y = row_y - 1.5
-    rail = drawing.box("metal1", -21.4, rail_y - 0.4, 14.0, rail_y + 0.4)
-    for device in (mc1, m1r, msr, mss):
+    rail = drawing.box("metal1", -23.0, rail_y - 0.4, 14.0, rail_y + 0.4)
+    for device in (mf, msr, mss):
         drawing.box("metal1", device.source_bar.left, rail_y, device.source_bar.right, device.source_bar.top)
-    for x in (-20.7, 10.8):
+    for x in (-22.6, 10.8):
         ptap = tap(drawing, "ptap1", x, active_y)
         drawing.box("metal1", ptap.pad.left, rail_y, ptap.pad.right, ptap.pad.bottom + 0.1)
 
@@ -589,70 +697,136 @@ def bias_mirror(drawing, vb_y):
 
 
 def output_stage(drawing, spine, y):
-    """mode switch around the axis: an nmos row, its buses, a pmos row; shunt and load resistors on
-    the output spines"""
+    """mode switch around the axis: the pin pull-downs under the nmos rail, an nmos row, its buses, a
+    pmos row with the tank shunt switch on the axis; shunt and load resistors on the output spines"""
     sizes = SIZES["mode_switch"]
-    rail = drawing.box("metal1", -10.8, y, 10.8, y + 0.8)
+    rail = drawing.box("metal1", -22.6, y, 23.2, y + 0.8)
     active_y = y + 1.3
-    invn = mos(drawing, "nmos", -9.0, active_y, sizes["invn"])
-    mbd = mos(drawing, "nmos", -5.5, active_y, sizes["mbd"])
+    names = ["hgb", "hg", "en", "enb", "vcasb", "vb", "rsw", "vcas"]
+    lines = {name: active_y + 4.0 + 0.9 * index for index, name in enumerate(names)}
+    # hgi shares the track of enb, whose bus stops at the en inverter
+    lines["hgi"] = lines["enb"]
+    reach = {name: [] for name in lines}
+    pins = {}
+
+    # pull-downs, sources to the rail and gates up to the vdd rail, with a tie at each end
+    pdh = pulldown(drawing, -20.37, y - 2.1, sizes["pdh"])
+    pde = pulldown(drawing, -19.37, y - 3.6, sizes["pde"], mirror=True, tab=-1)
+    for device in (pdh, pde):
+        pad = device.source_pad
+        drawing.box("metal1", pad.center().x - 0.15, pad.bottom, pad.center().x + 0.15, y + 0.4)
+    for x in (-22.4, 22.0):
+        ptap = tap(drawing, "ptap1", x, y - 2.6)
+        drawing.box("metal1", ptap.pad.left, ptap.pad.bottom, ptap.pad.right, y + 0.4)
+    # the drains drop 2 um in from the ends, clear of the output spines
+    for device, name in ((pdh, "hg"), (pde, "en")):
+        pad = device.drain_pad
+        x = math.copysign(18.2, pad.center().x)
+        drawing.box("metal1", min(x, pad.left), pad.bottom, max(x, pad.right), pad.top)
+        reach[name].append(drop(drawing, pad, lines[name], x))
+        pins[name] = (x, lines[name])
+
+    # nmos row: en inverter, vb switch, vcasb pull-down, hg buffer, replica switch, nand
+    enn = mos(drawing, "nmos", -14.0, active_y, sizes["enn"])
+    mvb = mos(drawing, "nmos", -11.8, active_y, sizes["mvb"])
+    mbd = mos(drawing, "nmos", -8.16, active_y, sizes["mbd"])
+    hin = mos(drawing, "nmos", -5.44, active_y, sizes["hin"])
     mrs = mos(drawing, "nmos", 3.0, active_y, sizes["mrs"])
-    ptap = tap(drawing, "ptap1", 7.0, active_y)
+    nbn = mos(drawing, "nmos", 6.5, active_y, sizes["nbn"])
+    nan = mos(drawing, "nmos", 9.0, active_y + 1.0, sizes["nan"])
+    ptap = tap(drawing, "ptap1", 11.0, active_y)
     drawing.box("metal1", ptap.pad.left, y + 0.4, ptap.pad.right, ptap.pad.bottom + 0.1)
 
-    names = ["hgb", "hg", "vcasb", "rsw", "vcas"]
-    lines = {name: active_y + 4.0 + 0.9 * index for index, name in enumerate(names)}
-    reach = {name: [] for name in lines}
+    # nm: the drain of the lower nand device down to the source of the upper one, which sits clear
+    # of the rail
+    x = nbn.drain_bar.right + 0.36
+    drawing.box("metal1", nbn.drain_bar.left, nbn.drain_bar.bottom, x + 0.15, nbn.drain_bar.top)
+    drawing.box("metal1", x - 0.15, nan.source_bar.bottom, x + 0.15, nbn.drain_bar.top)
+    drawing.box("metal1", x - 0.15, nan.source_bar.bottom, nan.source_bar.right, nan.source_bar.top)
+
+    # pmos row: the shunt switch halves 2.4 um apart on the axis, the hg buffer, mbs and the en inverter
+    # left, the nand right
     pmos_y = lines["vcas"] + 1.9
-    msh = mos(drawing, "pmos", -11.0, pmos_y, sizes["msh"], up=False)
-    mbs = mos(drawing, "pmos", -3.0, pmos_y, sizes["mbs"], mirror=True, up=False)
-    invp = mos(drawing, "pmos", 6.0, pmos_y, sizes["invp"], up=False)
-    for device, drain, gate in ((invn, "hgb", "hg"), (mbd, "vcasb", "hgb"), (mrs, "rsw", "hgb"),
-                                (invp, "hgb", "hg"), (mbs, "vcasb", "hgb")):
+    msh = [mos(drawing, "pmos", -4.36, pmos_y, sizes["msh"], up=False),
+           mos(drawing, "pmos", 0.89, pmos_y, sizes["msh"], mirror=True, up=False)]
+    enp = mos(drawing, "pmos", -14.31, pmos_y, sizes["enp"], up=False)
+    mbs = mos(drawing, "pmos", -11.31, pmos_y, sizes["mbs"], up=False)
+    hip = mos(drawing, "pmos", -8.02, pmos_y, sizes["hip"], mirror=True, up=False)
+    nap = mos(drawing, "pmos", 9.69, pmos_y, sizes["nap"], up=False)
+    nbp = mos(drawing, "pmos", 11.99, pmos_y, sizes["nbp"], up=False)
+    for device, drain, gate in ((enn, "enb", "en"), (mvb, "vb", "enb"), (mbd, "vcasb", "hgb"), (mrs, "rsw", "hgb"),
+                                (nan, "hgb", "hg"), (enp, "enb", "en"), (mbs, "vcasb", "hgb"), (nap, "hgb", "hg"),
+                                (nbp, "hgb", "en")):
         reach[drain].append(drop(drawing, device.drain_bar, lines[drain]))
         reach[gate].append(drop(drawing, device.gate_pad, lines[gate]))
-    reach["hg"].append(drop(drawing, msh.gate_pad, lines["hg"]))
-    reach["vcas"].append(jog(drawing, mbs.source_bar, mbs.active.left - 0.9, lines["vcas"]))
+    reach["en"].append(drop(drawing, nbn.gate_pad, lines["en"]))
+    for device in msh:
+        reach["hgi"].append(drop(drawing, device.gate_pad, lines["hgi"]))
 
-    # vdd rail and well
-    top = pmos_y + sizes["msh"][0] / sizes["msh"][1]
-    vdd_rail = drawing.box("metal1", -12.0, top + 1.7, 10.8, top + 2.5)
-    drawing.box("metal1", invp.source_bar.left, invp.source_bar.bottom, invp.source_bar.right, top + 1.9)
-    ntap = tap(drawing, "ntap1", 8.0, top - 1.5)
-    drawing.box("metal1", ntap.pad.left, ntap.pad.bottom, ntap.pad.right, top + 1.9)
-    well = [device.active for device in (msh, mbs, invp)] + [ntap.bbox()]
-    drawing.box("nwell", min(box.left for box in well) - 0.6, pmos_y - 0.6,
-                max(box.right for box in well) + 1.1, ntap.bbox().top + 1.1)
+    # hg buffer: both gates in one metal3 column to hgb, the nmos drain up the column of the left
+    # shunt-switch gate, the pmos drain along metal1 to that gate's pad
+    for device in (hin, hip):
+        reach["hgb"].append(drop(drawing, device.gate_pad, lines["hgb"]))
+    reach["hgi"].append(drop(drawing, hin.drain_bar, lines["hgi"], msh[0].gate_pad.center().x))
+    drain, pad = hip.drain_bar, msh[0].gate_pad
+    drawing.box("metal1", drain.left, drain.bottom, pad.right, drain.top)
+    drawing.box("metal1", pad.left, drain.bottom, pad.right, pad.top)
+    reach["vcas"].append(jog(drawing, mbs.source_bar, mbs.active.right + 0.9, lines["vcas"]))
 
-    # shunt resistor from the output up past the switch, load resistor under it
-    shp_y = msh.source_bar.center().y
-    shunt_y = shp_y - 3.2
+    # vdd rail and well, the pull-down gates up to the rail on metal3
+    top = msh[0].active.top
+    vdd_rail = drawing.box("metal1", -17.5, top + 2.2, 17.5, top + 3.0)
+    for device in (enp, hip, nap, nbp):
+        bar = device.source_bar
+        drawing.box("metal1", bar.left, bar.bottom, bar.right, top + 2.4)
+    ntaps = [tap(drawing, "ntap1", x, top) for x in (-16.2, 14.72)]
+    for ntap in ntaps:
+        drawing.box("metal1", ntap.pad.left, ntap.pad.bottom, ntap.pad.right, top + 2.4)
+    well = [device.active for device in msh + [enp, mbs, hip, nap, nbp]] + [ntap.bbox() for ntap in ntaps]
+    drawing.box("nwell", min(box.left for box in well) - 1.1, pmos_y - 0.6,
+                max(box.right for box in well) + 1.1, ntaps[0].bbox().top + 1.1)
+    for device in (pdh, pde):
+        pad = device.gate_pad.center()
+        drawing.stack("metal1", "metal3", pad.x - 0.3, pad.y - 0.3, pad.x + 0.3, pad.y + 0.3)
+        drawing.vwire("metal3", pad.x, pad.y, top + 2.6, 0.3)
+        drawing.stack("metal1", "metal3", pad.x - 0.3, top + 2.3, pad.x + 0.3, top + 2.9)
+
+    # the halves trade source and drain, so shp is the top bar on the left and the bottom bar on
+    # the right. the two nets cross between the halves, shp on metal3 and shn on metal2, which
+    # leaves their capacitances closer than the other way round
+    top_y = msh[0].source_bar.center().y
+    bottom_y = msh[0].drain_bar.center().y
+    for device, sign in zip(msh, (-1, 1)):
+        for bar in (device.source_bar, device.drain_bar):
+            drawing.box("metal1", sign * 0.3, bar.bottom, bar.right if sign < 0 else bar.left, bar.top)
+    middle = (top_y + bottom_y) / 2
+    for metal, sign, offset in (("metal3", -1, 0.4), ("metal2", 1, -0.4)):
+        x = sign * 0.6
+        drawing.stack("metal1", metal, x - 0.3, top_y - 0.3, x + 0.3, top_y + 0.3)
+        drawing.stack("metal1", metal, -x - 0.3, bottom_y - 0.3, -x + 0.3, bottom_y + 0.3)
+        drawing.vwire(metal, x, middle + offset, top_y, 0.3)
+        drawing.hwire(metal, -0.75, 0.75, middle + offset, 0.3)
+        drawing.vwire(metal, -x, bottom_y, middle + offset, 0.3)
+
+    # shunt resistor from the output up past the switch, load resistor under it; shp and shn along
+    # the top bars on metal2 and up to the shunt resistors
+    shunt_y = top_y - 3.2
     load = SIZES["output_tank"]["rl"]
-    nets = {"rail": rail, "vdd_rail": vdd_rail, "lines": lines, "reach": reach, "top": top + 2.5}
+    nets = {"rail": rail, "vdd_rail": vdd_rail, "lines": lines, "reach": reach, "top": top + 3.0, "pins": pins}
     for side, sign in (("p", -1), ("n", 1)):
         nets["shunt" + side] = rppd(drawing, sign * spine, shunt_y, sizes["rsh"])
         nets["load" + side] = rppd(drawing, sign * spine, shunt_y - 1.2 - load[1] - 0.56, load)
-    # shp on metal2 down to the switch's source bar, shn on metal4 up from its drain bar
-    end = nets["shuntp"].ends[1]
-    x = end.right - 0.3
-    drawing.stack("metal1", "metal2", x - 0.3, end.center().y - 0.3, x + 0.3, end.center().y + 0.3)
-    drawing.vwire("metal2", x, shp_y - 0.3, end.center().y, 0.6)
-    source = msh.source_bar
-    drawing.hwire("metal2", x - 0.3, source.left + 0.6, shp_y, 0.6)
-    drawing.stack("metal1", "metal2", source.left, shp_y - 0.3, source.left + 0.6, shp_y + 0.3)
-    drain = msh.drain_bar.center()
-    end = nets["shuntn"].ends[1]
-    x = end.left + 0.3
-    drawing.stack("metal1", "metal4", drain.x - 0.3, drain.y - 0.3, drain.x + 0.3, drain.y + 0.3)
-    drawing.hwire("metal4", drain.x - 0.3, x + 0.3, drain.y, 0.6)
-    drawing.vwire("metal4", x, drain.y - 0.3, end.center().y, 0.6)
-    drawing.stack("metal1", "metal4", x - 0.3, end.center().y - 0.3, x + 0.3, end.center().y + 0.3)
+        end = nets["shunt" + side].ends[1]
+        x = end.right - 0.3 if sign < 0 else end.left + 0.3
+        drawing.stack("metal1", "metal2", x - 0.3, end.center().y - 0.3, x + 0.3, end.center().y + 0.3)
+        drawing.vwire("metal2", x, top_y - 0.3, end.center().y, 0.6)
+        drawing.hwire("metal2", min(x, sign * 0.3), max(x, sign * 0.3), top_y, 0.6)
     return nets
 
 
-def input_shunt(drawing, pair, hgb_y, across_y):
+def input_shunt(drawing, pair, stage, line, across_y):
     """switched shunt of each gate node: cmim above the cdc, rppd and a plain nmos beside it under the
-    row's vss band, hgb from the mode switch"""
+    row's vss band, the gates on a bus of the mode switch (hgb)"""
     sizes = SIZES["mode_switch"]
     half = pair["half"]
     band = (2.3, 4.7)
@@ -692,15 +866,16 @@ def input_shunt(drawing, pair, hgb_y, across_y):
         nets["ic" + side] = (plate.center().x, plate.center().y)
         nets["iw" + side] = (bridge.center().x, bridge.center().y)
 
-    # hgb: metal5 down the axis, metal4 across between two crossing lines, metal3 down to the gates.
-    # it stays off the row top, where the node x trunks of the two sides lie at different heights.
-    # the stack on the bus sits in the gap between the mode switch's metal3 drops at x = -3
-    drawing.stack("metal2", "metal5", -3.3, hgb_y - 0.3, -2.7, hgb_y + 0.3)
-    drawing.hwire("metal5", -3.3, 0.15, hgb_y, 0.3)
-    drawing.vwire("metal5", 0.0, across_y - 0.3, hgb_y + 0.15, 0.3)
-    drawing.stack("metal4", "metal5", -0.3, across_y - 0.3, 0.3, across_y + 0.3)
+    # hgb: metal4 from the mode switch's bus to the axis, down it and across above the crossing lines,
+    # metal3 down to the gates. the stack on the bus sits in a gap between the mode switch's metal3
+    # drops at x = -3.5, and the bus is drawn out to it
+    hgb_y = stage["lines"][line]
+    stage["reach"][line].append(-3.5)
+    drawing.stack("metal2", "metal4", -3.8, hgb_y - 0.3, -3.2, hgb_y + 0.3)
+    drawing.hwire("metal4", -3.8, 0.15, hgb_y, 0.3)
+    drawing.vwire("metal4", 0.0, across_y - 0.15, hgb_y + 0.15, 0.3)
     reach = nets["gaten"].x
-    drawing.hwire("metal4", -reach, reach, across_y, 0.3)
+    drawing.hwire("metal4", -reach - 0.15, reach + 0.15, across_y, 0.3)
     for side in "pn":
         gate = nets["gate" + side]
         drawing.stack("metal1", "metal3", gate.x - 0.3, gate.y - 0.3, gate.x + 0.3, gate.y + 0.3)
@@ -709,27 +884,60 @@ def input_shunt(drawing, pair, hgb_y, across_y):
     return nets
 
 
+def pin_caps(drawing, pins, spine, low, wall):
+    """a cmim on each pin in the corner above the vdd band on the pin's own side, en left and hg right:
+    the top plate up a metal4 riser from the pin's bus, the bottom plate out to the vss wall on
+    topmetal2; returns the top of the vss straps"""
+    sizes = SIZES["mode_switch"]
+    for name, sign in (("en", -1), ("hg", 1)):
+        side = sizes["c" + name]
+        outline = cmim_outline(side)
+        middle = low + outline / 2
+        inner = sign * (spine + 3.2)
+        cap = cmim(drawing, min(inner, inner + sign * outline), low, side)
+
+        # top plate
+        x, y = pins[name]
+        drawing.stack("metal3", "metal4", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        drawing.vwire("metal4", x, y - 0.3, middle, 0.3)
+        drawing.stack("metal4", "topmetal1", x - LINE / 2, middle - LINE / 2, x + LINE / 2, middle + LINE / 2)
+        plate = cap.top_plate
+        drawing.box("topmetal1", x, middle - LINE / 2, plate.left + 1 if sign > 0 else plate.right - 1,
+                    middle + LINE / 2)
+
+        # bottom plate
+        edge = cap.bottom_plate.right if sign > 0 else cap.bottom_plate.left
+        drawing.box("metal5", edge - sign * 1.0, middle - 1.2, edge + sign * 4.2, middle + 1.2)
+        supply(drawing, edge + sign * 1.8, middle - 1.2, edge + sign * 4.2, middle + 1.2, low="metal5")
+        drawing.box("topmetal2", edge + sign * 1.8, middle - 1.2, sign * wall, middle + 1.2)
+    return middle + 1.2
+
+
 def supply(drawing, x1, y1, x2, y2, low="metal1"):
     drawing.stack(low, "topmetal2", x1, y1, x2, y2)
 
 
 def build(path):
     drawing = Drawing("lna_core")
-    pair = input_pair(drawing)
+    # metal3 tracks on the axis: vcas, vb and en from the bias row, rsw from the replicas, up to the
+    # mode switch
+    tracks = {"en": -1.2, "vcas": -0.4, "vb": 0.4, "rsw": 1.2}
+    pair = input_pair(drawing, tracks)
     cascode = cascode_pair(drawing, pair)
     half, edge = pair["half"], cascode["edge"]
 
-    # node x trunks, out to the coupling capacitors
+    # node x: the m1 drain trunks and the m3 source trunks, out to the coupling capacitors
+    outer = {side: list(ends) for side, ends in pair["outer"].items()}
     for side, sign in (("p", -1), ("n", 1)):
-        left, right = pair["x" + side]
         tabs = [tab for key, tab in cascode["cap_x"].items() if key[0] == side]
-        drawing.hwire("metal4", min([left] + [tab[0] for tab in tabs]), max([right] + [tab[1] for tab in tabs]),
-                      pair["drain_y"][side], 1.2)
-        ends = [tab[0] for tab in tabs] + [tab[1] for tab in tabs] + [sign * 0.6]
-        drawing.hwire("metal4", min(ends), max(ends), cascode["x_y"][side], 1.2)
+        ends = [tab[0] for tab in tabs] + [tab[1] for tab in tabs]
+        outer[side][0] = sign * max(abs(x) for x in ends + [outer[side][0]])
+        ends.append(sign * 0.6)
+        drawing.hwire("metal4", min(ends), max(ends), cascode["x_y"], 1.2)
+    trunks(drawing, "metal4", "metal5", pair["drain_y"], 1.2, 1.8, outer, "p")
 
     # iref trunk to the gate bias resistors
-    vb_y = -30.0
+    vb_y = -32.0
     drawing.hwire("metal2", -half - 2.5, half + 2.5, vb_y, 0.6)
     for side in "pn":
         end = pair["rb" + side]
@@ -740,8 +948,8 @@ def build(path):
     # above the cascode: output trunks, vcas and vcasb to the gate resistors
     out_y = cascode["out_y"]
     spine = edge + 6.0
-    drawing.hwire("metal4", -spine - 0.3, -0.6, out_y["p"], 1.2)
-    drawing.hwire("metal4", 0.6, spine + 0.3, out_y["n"], 1.2)
+    drawing.hwire("metal4", -spine - 0.3, -0.6, out_y, 1.2)
+    drawing.hwire("metal4", 0.6, spine + 0.3, out_y, 1.2)
     # the gate resistors hang from the taps vca and vcb, which the isolation segments join to vcas
     # and vcasb: the outer segments on the p side to the bias lines, on the n side to the taps
     vca_y = cascode["cap_top"] + 1.0
@@ -759,7 +967,7 @@ def build(path):
         x = cascode["tap_x"][key]
         drawing.box("metal1", x - 0.3, pad.bottom, x + 0.3, ty + 0.3)
         drawing.cuts(0, x - 0.3, ty - 0.3, x + 0.3, ty + 0.3)
-    riser = {"a": -0.5, "b": -7.5}
+    riser = {"a": tracks["vcas"], "b": -7.5}
     for section in "ab":
         reach = max(abs(pad.center().x) for key, pad in cascode["rc_top"].items() if key[1] == section)
         outer = cascode["tap_x"]["n" + section + "outer"]
@@ -770,14 +978,14 @@ def build(path):
     vcas_y, vcasb_y = bias_y["a"], bias_y["b"]
 
     # output spines: load top, shunt bottom, tank capacitor
-    tank_y = vcasb_y + 2.6
+    tank_y = vcasb_y + 5.0
     stage = output_stage(drawing, spine, tank_y)
-    line_y = cascode["line_y"]
-    gate_shunt = input_shunt(drawing, pair, stage["lines"]["hgb"], (line_y[0] + line_y[1]) / 2)
+    across_y = cascode["line_y"][-1] + LINE / 2 + 0.6
+    gate_shunt = input_shunt(drawing, pair, stage, "hgb", across_y)
     side_ct = SIZES["output_tank"]["ct"]
     supply_top = stage["top"]
     for side, sign in (("p", -1), ("n", 1)):
-        x, oy = sign * spine, out_y[side]
+        x, oy = sign * spine, out_y
         load, shunt = stage["load" + side], stage["shunt" + side]
         drawing.cuts(2, x - 0.3, oy - 0.55, x + 0.3, oy + 0.55)
         drawing.vwire("metal3", x, oy - 0.6, shunt.ends[0].center().y + 0.3, 0.6)
@@ -792,31 +1000,34 @@ def build(path):
         stage["cap" + side] = cap.bottom_plate
         supply_top = max(supply_top, cap.bottom_plate.top + 4.0)
 
-    # bias, with vcas and rsw up the axis to the mode switch
+    # bias, its buses out to the tracks
     bias = bias_mirror(drawing, vb_y)
     lines, reach = bias["lines"], bias["reach"]
     cres_x = -28.0
-    reach["vcas"] += [-0.5, cres_x]
-    reach["rsw"].append(0.5)
-    for name in ("vcas", "r", "rsw", "s", "c"):
+    reach["vcas"] += [tracks["vcas"], cres_x]
+    reach["en"].append(tracks["en"])
+    for name in ("vcas", "en", "s", "c"):
         bus(drawing, lines[name], reach[name])
     mode_lines, mode_reach = stage["lines"], stage["reach"]
-    mode_reach["vcas"].append(-0.5)
-    mode_reach["rsw"].append(0.5)
+    for name, x in tracks.items():
+        mode_reach[name].append(x)
     mode_reach["vcasb"].append(-7.5)
     for name, y in mode_lines.items():
         bus(drawing, y, mode_reach[name])
-    drawing.vwire("metal3", -0.5, lines["vcas"] - 0.2, mode_lines["vcas"] + 0.2, 0.4)
-    drawing.vwire("metal3", 0.5, lines["rsw"] - 0.2, mode_lines["rsw"] + 0.2, 0.4)
+    starts = {"en": lines["en"], "vcas": lines["vcas"], "vb": vb_y, "rsw": pair["rsw_y"]}
+    for name, x in tracks.items():
+        drawing.vwire("metal3", x, starts[name] - 0.2, mode_lines[name] + 0.2, 0.4)
+        drawing.via(1, x, starts[name])
+        drawing.via(1, x, mode_lines[name])
+    drawing.via(1, tracks["vcas"], vcas_y)
     drawing.vwire("metal3", -7.5, vcasb_y - 0.2, mode_lines["vcasb"] + 0.2, 0.3)
-    for x, y in ((-0.5, lines["vcas"]), (-0.5, vcas_y), (-0.5, mode_lines["vcas"]), (0.5, lines["rsw"]),
-                 (0.5, mode_lines["rsw"]), (-7.5, vcasb_y), (-7.5, mode_lines["vcasb"])):
-        drawing.via(1, x, y)
+    for y in (vcasb_y, mode_lines["vcasb"]):
+        drawing.via(1, -7.5, y)
 
     # cvb between the cx pair, cres under the bias row
     sizes = SIZES["bias_mirror"]
     outline = cmim_outline(sizes["cvb"])
-    cvb = cmim(drawing, -outline / 2, -6.0 - outline, sizes["cvb"])
+    cvb = cmim(drawing, -outline / 2, -8.0 - outline, sizes["cvb"])
     drawing.stack("metal2", "topmetal1", 8.0, vb_y - 0.3, 8.0 + LINE, vb_y - 0.3 + LINE)
     drawing.box("topmetal1", 8.0, vb_y, 8.0 + LINE, cvb.top_plate.bottom + 1)
     ground_y = bias["ground_y"]
@@ -844,7 +1055,7 @@ def build(path):
         drawing.box("metal1", sign * (edge + 0.2), base + 2.0, sign * (edge - 0.1), base + 4.4)
         bands += [(sign * (half + 0.2), sign * (half + 2.6), 2.3, 4.7),
                   (sign * (edge + 0.2), sign * (edge + 2.6), base + 2.0, base + 4.4),
-                  (sign * 10.8, sign * 13.2, rail_y - 1.2, rail_y + 1.2)]
+                  (sign * 10.8, sign * 13.2, rail_y - 2.0, rail_y + 0.4)]
     for near, far, low, high in bands:
         supply(drawing, min(near, far), low, max(near, far), high)
         drawing.box("topmetal2", far, low, wall if far > 0 else -wall, high)
@@ -852,8 +1063,11 @@ def build(path):
     supply(drawing, -21.4, ground_y - 1.2, -19.0, ground_y + 1.2)
     supply(drawing, -1.0, ground_y - 1.2, 1.0, ground_y + 1.2, low="metal5")
     drawing.box("topmetal2", -wall - 4.0, ground_y - 1.2, wall + 4.0, ground_y + 1.2)
+
+    # pin capacitors above the vdd band, the walls up to their straps
+    strap_top = pin_caps(drawing, stage["pins"], spine, top_band + 2.4, wall)
     for sign in (-1, 1):
-        drawing.box("topmetal2", sign * wall, ground_y - 1.2, sign * (wall + 4.0), supply_top + 1.2)
+        drawing.box("topmetal2", sign * wall, ground_y - 1.2, sign * (wall + 4.0), max(supply_top + 1.2, strap_top))
 
     # vdd on topmetal2: a band over the top, down the axis to the vcas branch resistor
     vy = stage["vdd_rail"].center().y
@@ -878,18 +1092,93 @@ def build(path):
         gate = pair["g" + side]
         drawing.label("topmetal1", "g" + side, gate.x, gate.y)
         drawing.label("metal4", "s" + side, *pair["s" + side])
-        drawing.label("metal4", "out" + side, (0.6 + spine) / 2 * (1 if side == "n" else -1), out_y[side])
-    drawing.label("metal2", "hg", sum(mode_reach["hg"]) / len(mode_reach["hg"]), mode_lines["hg"])
+        drawing.label("metal4", "out" + side, (0.6 + spine) / 2 * (1 if side == "n" else -1), out_y)
+    for name in ("hg", "en"):
+        drawing.label("metal2", name, sum(mode_reach[name]) / len(mode_reach[name]), mode_lines[name])
     drawing.label("metal2", "iref", -half, vb_y)
     drawing.label("topmetal2", "vdd", 0.0, top_band)
     drawing.label("topmetal2", "vss", 0.0, ground_y)
     for side, sign in (("p", -1), ("n", 1)):
-        drawing.label("metal4", "x" + side, sign * half / 2, pair["drain_y"][side])
+        drawing.label("metal4", "x" + side, sign * half / 2, pair["drain_y"][0])
         for section in "ab":
             drawing.label("metal1", "xcascode_g" + section + side, sign * (edge - 1.0), cascode["gate_y"][section])
         drawing.label("metal5", "xmode_ic" + side, *gate_shunt["ic" + side])
         drawing.label("metal1", "xmode_iw" + side, *gate_shunt["iw" + side])
     drawing.write(path)
+    netlist = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "circuit", "lna_core.spice")
+    write_lef(drawing.layout, drawing.top, subckt_ports(netlist, "lna_core"), os.path.splitext(path)[0] + ".lef")
+
+
+# abstract
+
+# lef names and routing pitches in um, from the kit's sg13g2_tech.lef
+LEF_METALS = {"metal1": ("Metal1", 0.42), "metal2": ("Metal2", 0.48), "metal3": ("Metal3", 0.42),
+              "metal4": ("Metal4", 0.48), "metal5": ("Metal5", 0.42), "topmetal1": ("TopMetal1", 3.28),
+              "topmetal2": ("TopMetal2", 4.0)}
+
+# every other port is a signal input
+PIN_KINDS = {"sp": ("INOUT", "SIGNAL"), "sn": ("INOUT", "SIGNAL"), "outp": ("OUTPUT", "SIGNAL"),
+             "outn": ("OUTPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")}
+
+
+def write_lef(layout, cell, ports, path):
+    """the flat cell as a block: each port's labelled metal is its pin, all other metal an obstruction"""
+    def number(value):
+        return f"{value * layout.dbu:.10g}"
+
+    def shapes(region):
+        for part in region.decompose_convex_to_region(db.Polygon.PO_any).each():
+            if part.is_box():
+                box = part.bbox()
+                yield f"RECT {number(box.left)} {number(box.bottom)} {number(box.right)} {number(box.top)} ;"
+            else:
+                points = " ".join(f"{number(point.x)} {number(point.y)}" for point in part.each_point_hull())
+                yield f"POLYGON {points} ;"
+
+    # pins: the merged metal under each port label
+    metal = {name: db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged() for name in METALS}
+    pins = {port: {} for port in ports}
+    for name in METALS:
+        for text in db.Texts(cell.begin_shapes_rec(layout.layer(LAYERS[name][0], 25))).each():
+            port = text.string.strip().lower()
+            if port not in pins:
+                continue
+            under = metal[name].interacting(db.Texts(text))
+            if under.is_empty():
+                raise ValueError(f"the label {port} at ({number(text.x)}, {number(text.y)}) is on no {name}")
+            pins[port][name] = pins[port].get(name, db.Region()) | under
+    missing = [port for port, found in pins.items() if not found]
+    if missing:
+        raise ValueError(f"{cell.name} has no label on metal for port {', '.join(missing)}")
+
+    # obstructions: a metal with no pin is covered whole, as nothing needs to enter it. on a pin's metal,
+    # gaps narrower than a pitch are closed and half a pitch, at least a spacing, is kept clear around the pins
+    box = cell.bbox()
+    obstructions = {}
+    for name in METALS:
+        half = round(LEF_METALS[name][1] / layout.dbu / 2)
+        taken = sum((found[name] for found in pins.values() if name in found), db.Region())
+        if taken.is_empty():
+            obstructions[name] = db.Region() if metal[name].is_empty() else db.Region(box)
+        else:
+            obstructions[name] = (metal[name] - taken).sized(half).sized(-half) - taken.sized(half)
+
+    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {cell.name}", "  CLASS BLOCK ;",
+             f"  FOREIGN {cell.name} ;", f"  ORIGIN {number(-box.left)} {number(-box.bottom)} ;",
+             f"  SIZE {number(box.width())} BY {number(box.height())} ;", "  SYMMETRY X Y ;"]
+    for port in ports:
+        direction, use = PIN_KINDS.get(port, ("INPUT", "SIGNAL"))
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+        for name, region in pins[port].items():
+            lines += [f"      LAYER {LEF_METALS[name][0]} ;", *(f"        {shape}" for shape in shapes(region))]
+        lines += ["    END", f"  END {port}"]
+    lines.append("  OBS")
+    for name, region in obstructions.items():
+        if not region.is_empty():
+            lines += [f"    LAYER {LEF_METALS[name][0]} ;", *(f"      {shape}" for shape in shapes(region))]
+    lines += ["  END", f"END {cell.name}", "", "END LIBRARY"]
+    with open(path, "w") as lef:
+        lef.write("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

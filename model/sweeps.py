@@ -29,7 +29,7 @@ CHARGE_GRID = [(a, b, c) for a in CHARGE_LEVELS for b in CHARGE_LEVELS for c in 
 
 # lna_core's ports as the testbench names them
 PORTS = {"gp": "xdut.gp", "gn": "xdut.gn", "sp": "xdut.sp", "sn": "xdut.sn", "outp": "outp", "outn": "outn",
-         "hg": "hg", "iref": "iref", "vdd": "vdd", "vss": "0"}
+         "hg": "hg", "en": "en", "iref": "iref", "vdd": "vdd", "vss": "0"}
 
 
 def probe(net):

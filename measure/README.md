@@ -16,6 +16,7 @@ The run folder is the optional first argument and defaults to $SIGNOFF_DIR. The 
 | measure.function | function.data | time; vin, vout, outp, outn, hg, gate | gain_w1_db, gain_w2_db, ..., margin_db, swing_max_v |
 | measure.power | power.data | time; vdd, ivdd, iref, hg, gate, vdsp, vdsn, vpin | power_hg_mw, power_lg_mw, current_ratio, vds_m1_min_v, core_per_iref_hg, core_per_iref_lg, iref_headroom_v |
 | measure.startup | startup.data | time; gate, and vdd_C, gp_C, gn_C, iref_C, ivdd_C for each case C | overshoot_mv, settle_error_pct, peak_ratio, pin_rise_mv, peak_ratio_C, pin_rise_C_mv |
+| measure.pins | pins.data | time; gate, ivdd_C for cases a to d, iref_a, and hg_C, en_C with their currents ihg_C, ien_C for each driven pin | down_ua, down_iref_ua, wake_hg_us, wake_lg_us, wake_overshoot_pct, open_hg_error_pct, open_en_ua, pulldown_ua, down_hg_ua, down_lg_ua, overshoot_hg_pct, overshoot_lg_pct |
 | measure.modechange | mode.data | time; hg, ivdd | mode_overshoot_pct, mode_settle_error_pct, overshoot_rise_pct, settle_rise_pct, overshoot_fall_pct, settle_fall_pct |
 | measure.twotone | twotone.data | time; emf, vin, vout | fund_low_v, fund_high_v, im3_low_v, im3_high_v, p_tone_low_dbm, p_tone_high_dbm, iip3_low_dbm, iip3_high_dbm, iip3_dbm, gain_low_db, gain_high_db |
 | measure.touchstone | sparam_hg.data, sparam_lg.data | frequency; s_1_1, s_2_1, s_1_2, s_2_2 complex | none, writes lna_hg.s2p and lna_lg.s2p |
@@ -54,9 +55,11 @@ In function.data, vin and vout are resampled in each window onto a uniform grid 
 
 In power.data, the means of vdd (ivdd + iref), ivdd + iref, ivdd and iref are taken over each window. power_M_mw is the largest power over the windows of mode M. current_ratio divides the largest low-current draw by the least high-gain draw, which is its worst pairing. core_per_iref_M is mean ivdd over mean iref, halved, and the largest over the mode's windows. vds_m1_min_v is the least sample of vdsp or vdsn inside any window. iref_headroom_v is the least sample of vdd - vpin inside any window of either mode, where vpin is the voltage of the iref pin. Currents are positive into the amplifier.
 
-In startup.data, the cases are found from the suffixes of the vectors named vdd_, gp_, gn_, iref_ and ivdd_ (early_hg and late_hg in the startup testbench, early_lg and late_lg in startup_lg, where early has the reference up 1 us before the supply, late 1 us after it, and hg or lg is the mode held from power-up). overshoot_mv is the largest value of max(gp_C, gn_C, iref_C) over the whole run, less the settled supply (the mean of vdd_C in the final window), over every case. It reads 0 when that is never positive, so a bias that exists while the supply is still low counts only where it rises above the settled rail. settle_error_pct is the largest over the cases of |mean ivdd_C in the check window - mean ivdd_C in the final window| / mean ivdd_C in the final window.
+In startup.data, the cases are found from the suffixes of the vectors named vdd_, gp_, gn_, iref_ and ivdd_ (early_hg, late_hg and wake_hg in the startup testbench, early_lg, late_lg, wake_lg and early_open in startup_lg, where early has the reference up 1 us before the supply, late 1 us after it, wake has both up before en rises, hg or lg is the mode held from power-up and open leaves hg unconnected). overshoot_mv is the largest value of max(gp_C, gn_C, iref_C) over the whole run, less the settled supply (the mean of vdd_C in the final window), over every case. It reads 0 when that is never positive, so a bias that exists while the supply is still low counts only where it rises above the settled rail. settle_error_pct is the largest over the cases of |mean ivdd_C in the check window - mean ivdd_C in the final window| / mean ivdd_C in the final window.
 
 The supply of case C arrives at the first sample at which vdd_C reaches 5 % of its settled value. peak_ratio_C is the largest sample of ivdd_C from that sample to the end of the run over the mean of ivdd_C in the final window, and peak_ratio is the largest over the cases. pin_rise_C_mv is the largest sample of iref_C before the supply arrives, less the mean of iref_C in the final window, and pin_rise_mv is the largest over the cases, or 0 when every case stays at or below its settled pin. The per-case figures are given for information. A case whose reference comes after the supply has its pin near 0 V before the supply, so its pin_rise_C_mv is negative. The largest time step in the file must be at most 2.5 ns, so that a current peak of 10 ns holds several samples.
+
+In pins.data, the gate levels 1, 2 and 3 mark the on, power-down and final windows, and each must occur exactly once and in that order. Case a wakes into high gain and case b into low current after en has been low and hg has changed, case c has hg open and case d has en open. down_hg_ua and down_lg_ua are the mean ivdd of a and b in the power-down window, in which en must be low, and down_ua is the larger. down_iref_ua is the mean iref_a there. Wake-up starts where en_C last crosses half its final level upwards between the power-down and final windows, and ends where ivdd_C last lies more than 2 % from its mean in the final window, interpolated; wake_hg_us comes from a and wake_lg_us from b. overshoot_C_pct is the largest ivdd_C after the edge beyond that mean, over it, and wake_overshoot_pct the larger of the two. open_hg_error_pct is |c - b| / b of the final means, open_en_ua the largest mean ivdd_d over the three windows, and pulldown_ua the largest mean current into a driven pin over the windows in which that pin is high. The largest time step must be at most 2.5 ns.
 
 In mode.data, an edge is a crossing of hg through half of its largest value, and it rises or falls with hg. Each edge is judged up to the next edge, or up to the end of the file for the last one. The settled current after an edge is the time-weighted mean of ivdd over the last 0.2 us of that span, and the settled current before the first edge is the mean over the 0.2 us before it. The current steps up or down as these two settled currents do, whatever the direction of hg. The overshoot is the largest excursion of ivdd beyond the new settled current in the direction of the step, from the edge to the start of the settled span, in percent of the new settled current. It reads 0 when ivdd never passes the new current, so the old current that lingers after the edge is not counted. The settling error is the largest |ivdd - settled| / settled from --settle after the edge to the start of the settled span, in percent. mode_overshoot_pct and mode_settle_error_pct are the worst over every edge. overshoot_rise_pct and settle_rise_pct are the worst over the rising edges of hg, overshoot_fall_pct and settle_fall_pct over the falling ones, and all four are given for information. Ends of a span that fall between samples are interpolated linearly.
 
