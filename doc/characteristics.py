@@ -72,10 +72,16 @@ def read_values(path):
 
 
 def spread(points):
-    """Least, typical and greatest value. Typical is the tt corner, or the mean over mismatch samples."""
+    """Least, typical and greatest value. Typical is the tt corner, or the mean over mismatch samples,
+    and None for a row judged only at corners other than tt."""
     values = [point.value for point in points]
     corners = [point.value for point in points if point.where == TYPICAL]
-    typical = corners[0] if len(corners) == 1 else sum(values) / len(values)
+    if len(corners) == 1:
+        typical = corners[0]
+    elif all(point.where.startswith(f"{TYPICAL} ") or point.where.startswith(f"{TYPICAL},") for point in points):
+        typical = sum(values) / len(values)
+    else:
+        typical = None
     return min(values), typical, max(values)
 
 
@@ -98,6 +104,8 @@ def taken_over(row, points):
                 "typical the mean")
     if len(points) == 1:
         return f"{points[0].where} only"
+    if not any(point.where == TYPICAL for point in points):
+        return f"{len(points)} corners ({', '.join(point.where for point in points)}), no typical"
     return f"{len(points)} corners, typical at {TYPICAL}"
 
 
@@ -147,7 +155,7 @@ def table(config, values_path, run):
             raise TableError(f"{values_path}: no value for row {row['name']}")
         least, typical, greatest = spread(points)
         lines += [f"   * - {row['name']}", f"     - {text(row.get('about', ''))}", f"     - {limit(row)}",
-                  f"     - {least:.4g}", f"     - {typical:.4g}", f"     - {greatest:.4g}",
+                  f"     - {least:.4g}", f"     - {'-' if typical is None else f'{typical:.4g}'}", f"     - {greatest:.4g}",
                   f"     - {row.get('unit', '')}", f"     - {source(row, points, names, unlaid)}",
                   f"     - {taken_over(row, points)}"]
     return "\n".join(lines) + "\n"

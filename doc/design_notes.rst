@@ -4,9 +4,9 @@ Design notes
 Failures met while the design was brought up, each with its cause and fix. A figure of a failure
 or of its fix comes from a ``signoff sim signoff/lna.toml`` run of the bench and corner named
 beside it, made on the design of that time, and the design before a fix was never committed. The
-commit named with a figure is the one that recorded the failure and its fix. Figures of the design as it now stands come from the
-sign-off run, which is ``signoff run signoff/lna.toml`` in a clone of commit b351e0d (extracted
-core, SIGNOFF PASS). Up to commit 7882ba7 every run was on the
+commit named with a figure is the one that recorded the failure and its fix. Figures of the
+design as it now stands come from the sign-off run, which is ``signoff run signoff/lna.toml`` in a
+clone of commit 07f2bda (extracted core, SIGNOFF PASS). Up to commit 7882ba7 every run was on the
 schematic. From aac0aeb on, ``signoff sim`` runs the extracted core unless ``--schematic`` is
 given, and a figure names its netlist where it is known.
 
@@ -17,7 +17,10 @@ The input pair first drawn as one device a side showed a real input impedance we
 design value (tt, schematic, recorded with 7882ba7). With ``rfmode=1`` the kit adds a
 gate resistance offset of 40 ohm (``rgo``) to every instance, whatever its finger count. M1 is
 therefore repeated as nine instances of eight fingers a side, which leaves a ninth of that offset,
-and the cascode sections as two instances each.
+and the cascode sections as two instances each. The common-centroid row of the matched redraw
+needs an even count a side, so M1 became eight instances of nine fingers (an eighth of the
+offset, 5 ohm a side on the schematic). After extraction every finger is its own device, so the
+extracted figures do not depend on the split.
 
 Transient run time
 ------------------
@@ -675,6 +678,122 @@ high gain's IIP3 instead (5.04 to 4.86 dBm at tt, 7.18 to 7.05 dBm at fast_cold 
 17.4 um, extracted) and took ``tilt_hg`` to 1.05 dB at fast_cold with Cx at 17 um. Cx stays at
 18 um.
 
+Power-down and pin states
+-------------------------
+
+An enable pin en turns the IP off. Its low level cuts the vcas branch with a footer under the
+triode device xmc1, pulls vb to vss through a 4 um NMOS (xmvb, from the inverse of en), and forces
+the mode logic into its low-current state, because hgb is made by a NAND of hg and en. The footer
+costs no headroom, where a header on the 30 to 45 uA of the branch would have needed 25 to 30 um to
+stay under 5 mV at slow_cold. With the branch cut, vcas rises to vdd through its rppd and the
+start-up PMOS, whose gate follows vcas, stays off. vb then sits about 21 mV above vss at slow_cold
+with the reference still flowing (schematic, scratch transient), so M1, the replicas and the
+start-up diode carry only leakage. The cascode gates rest at vdd with node x floating about 0.72 V
+below them, in series with the off M1. The reference's 100 uA then flows into xmvb, so the
+reference must be switched off with en.
+
+Both pins carry a weak pull-down, an NMOS of 0.15 um by 40 um with its gate on vdd, so that an
+open hg selects the low-current mode and an open en powers the IP down. A driven-high pin feeds it
+0.34 uA at slow_hot, 0.60 uA at tt and 0.97 uA at fast_cold (single device, operating point).
+
+The first cut left each pin on its pull-down alone, with hg also driving the 40 um tank-shunt
+switch. At power-up an open pin then rose with the supply: the pull-down's 6 um2 gate on vdd
+couples about 30 fF of the ramp into its own drain, the shunt switch's gate added its capacitance
+to vdd, and the pull-down only conducts once vdd passes its threshold. With the reference 1 us
+ahead of a 100 ns supply ramp, an open hg reached 1.19 V, the mode logic held high gain for about
+50 ns, and the supply current peaked at 1.92 times the settled low-current value at tt and 1.84
+times at slow_hot (startup_lg, case early_open, schematic), against the 1.5 of
+``startup_peak_lg``. An open en rose to 0.86 V and the core drew 0.94 mA for about 50 ns while
+off. A 12 um cmim from each pin to vss (about 220 fF) now holds an open pin under 0.15 V (0.14 V
+on hg and 0.15 V on en at tt, schematic, scratch transient), and an inverter buffers hgb into hgi
+for the shunt switch, so the pin sees only the NAND's gates. The peak with hg open became 1.00
+times settled (startup_lg, tt, schematic), and the open en no longer wakes the core.
+
+On the extracted core, in the sign-off run of 07f2bda, the supply current in power-down was at
+most 0.037 uA at tt and slow_cold and 0.069 uA at slow_hot and fast_cold, the reference pin took
+102.0 to 103.7 uA, the IP woke in at most 0.380 us into high gain and 0.489 us into low current,
+an open en left it drawing at most 0.065 uA, and the power-up with hg open peaked at 1.0000 times
+its settled current at every corner (pins, startup_lg).
+
+Matched redraw
+--------------
+
+The first drawing of the core fell short of its matching plan. The input pair was interdigitated
+ABAB, so the two sides' centroids lay one pitch apart, the replicas M1r and M1s sat about 40 um
+below the RF row, and the tank-shunt PMOS sat off the axis with one side on a long Metal4 run.
+
+The input row is now common-centroid. From the axis outwards the p half runs p n n p p n n p and
+the n half mirrors it with the sides exchanged, so both centroids lie on the axis, with a dummy at
+each end. A one-row common centroid needs an even count a side, so M1 became eight instances of
+nine fingers (the same 72 fingers of 2 um). Each side's gate, source and drain trunks run near the
+row in one half and far in the other and exchange heights where they cross at the axis, so both
+sides see the same wiring. The replicas M1r and M1s sit in a column on the axis in the middle of
+the input row, with M3r above them. The tank-shunt switch is two mirrored halves of 20 um on the
+axis, because one device of ten fingers gives one side six diffusion stripes and the other five.
+The cascode crossings exchange heights at the axis in the same way.
+
+The wiring capacitance of each net below is the sum of its Cw entries in the netlist that
+``signoff extract signoff/lna_core.toml lna_core`` writes, before the redraw (b351e0d) and after
+it (07f2bda, with the power-down devices and the pin capacitors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Before (fF)
+     - Difference
+     - After (fF)
+     - Difference
+   * - xp, xn
+     - 113.07, 110.98
+     - 1.87 %
+     - 123.23, 123.38
+     - 0.13 %
+   * - sp, sn
+     - 91.83, 94.54
+     - 2.90 %
+     - 88.30, 88.19
+     - 0.13 %
+   * - g1p, g1n
+     - 116.00, 117.61
+     - 1.38 %
+     - 113.56, 113.77
+     - 0.18 %
+   * - outp, outn
+     - 25.27, 25.39
+     - 0.48 %
+     - 25.62, 25.48
+     - 0.55 %
+   * - shp, shn
+     - 9.55, 10.91
+     - 13.33 %
+     - 12.11, 12.08
+     - 0.25 %
+   * - icp, icn
+     - 14.87, 14.91
+     - 0.23 %
+     - 14.99, 14.99
+     - 0.00 %
+   * - iwp, iwn
+     - 2.45, 2.36
+     - 3.68 %
+     - 2.37, 2.37
+     - 0.00 %
+   * - gap, gan
+     - 25.41, 27.97
+     - 9.61 %
+     - 28.46, 28.61
+     - 0.53 %
+   * - gbp, gbn
+     - 28.03, 27.70
+     - 1.18 %
+     - 29.30, 29.18
+     - 0.43 %
+
+Every pair lies within 1 %. What remains comes from the one crossing of each pair at the axis and
+from the mode-switch devices, which cannot all be mirrored. The core grew from 38,921 to
+39,770 um2 (LVS area), and its outline from 216.36 by 179.89 um to 214.96 by 185.01 um.
+
 Bench times on the extracted core
 ---------------------------------
 
@@ -697,9 +816,13 @@ The times were recorded with 115089d, and those of sparam and model with ac570d0
    * - power
      - 34 s
    * - startup
-     - 382 s (260 s before the high-gain power-up cases, commit a82044b)
+     - 476 s with the wake-up case (commit 07f2bda, beside startup_lg and pins, one thread each);
+       382 s before it, 260 s before the high-gain power-up cases (commit a82044b)
    * - startup_lg
-     - 183 s (237 s at slow_cold, commit a82044b)
+     - 495 s with the wake-up and hg-open cases (commit 07f2bda, as above); 183 s before them
+       (237 s at slow_cold, commit a82044b)
+   * - pins
+     - 339 s (commit 07f2bda, as above)
    * - function
      - 110 s
    * - crosscouple

@@ -234,11 +234,16 @@ cover each case stand in the README and the datasheet, with the run that made th
        mode undefined and the inverter can draw crowbar current. With iref removed the vcas branch
        still draws about 30 uA (first-order estimate), and no pin turns the IP off.
      - moderate
-     - Open. Pin states and power-down: a weak pull-down on hg (open selects low current), and an
-       enable pin with a weak pull-down that cuts the vcas branch, pulls vb to vss and gates the
-       mode logic.
-     - A testbench with hg and the enable pin open, and rows on power-down current and wake-up
-       at every corner on the extracted core.
+     - An enable pin en: its low level cuts the vcas branch with a footer under the triode
+       device, pulls vb to vss and holds the mode logic in low current through a NAND of hg and
+       en. Both pins carry a 0.15 by 40 um NMOS pull-down and a 12 um cmim to vss, so an open hg
+       selects low current and an open en powers down. The reference must be switched off with
+       en, as its current still flows into the iref pin.
+     - The pins testbench with hg open and with en open, and the rows down_current,
+       down_current_leaky, wake_hg, wake_lg, wake_overshoot, en_open, en_open_leaky, hg_open and
+       pin_pulldown at every corner on the extracted core: in the sign-off run of 07f2bda at most
+       0.069 uA in power-down (fast_cold), wake-up at most 0.489 us (slow_cold), 0.065 uA with en
+       open and 0.97 uA into a driven-high pin (fast_cold). down_iref records 102.0 to 103.7 uA.
    * - R25
      - The RF inputs have no ESD protection, whose capacitance belongs to the input match and
        whose noise adds to the figure. A review run of the sparam testbench on the extracted core
@@ -255,9 +260,12 @@ cover each case stand in the README and the datasheet, with the run that made th
        M1s sit about 40 um below the RF row, and the tank-shunt PMOS sits off the axis with one
        side on a long Metal4 run. The extracted imbalance is small (xp and xn 111.8 and 109.4 fF).
      - minor
-     - Open. Matched redraw: common-centroid input pair, replicas and shunt switch on the axis.
-     - LVS and every row on the extracted core, and the extracted capacitances of the paired nets
-       within 1 % in the design notes.
+     - Matched redraw: the input row is common-centroid with both centroids on the axis, the
+       replicas M1r and M1s stand on the axis in the middle of the row, and the tank-shunt switch
+       is two mirrored halves on the axis.
+     - LVS (86 devices, 11 ports) and every row on the extracted core in the sign-off runs of
+       07f2bda, and the extracted capacitances of the paired nets in the design notes (Matched
+       redraw), each pair within 0.6 %.
    * - R27
      - Series degeneration of M1 in low-current mode detunes the input. With R and Ls in the
        source, the term g1 R / (jwC) adds -j21 to -j36 ohm a side at 2.0 GHz and moves the input
@@ -296,9 +304,12 @@ cover each case stand in the README and the datasheet, with the run that made th
        settled value. The startup bench tied hg high and could not see the case.
      - serious
      - The startup testbench runs with hg high and low, and the pin before the supply is held to
-       50 mV above its settled value.
+       50 mV above its settled value. Once hg had a pull-down, the low-current bench also powers
+       up with hg open, which a 12 um cmim on the pin keeps low while the supply ramps (Design
+       notes, Power-down and pin states).
      - The start-up rows of R22 (``startup_peak``, ``startup_pin``, ``startup_peak_lg``,
-       ``startup_pin_lg``) at every corner.
+       ``startup_pin_lg``) at every corner, hg open among the cases of ``startup_peak_lg``
+       (1.0000 times settled at every corner in the sign-off run of 07f2bda).
    * - R31
      - A source switch costs high gain what low-current mode gains. Under 5 ohm at 1.08 V and
        slow_cold takes 200 to 330 um of NMOS a side and puts 0.5 to 0.8 pF on the source node,

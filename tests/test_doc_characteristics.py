@@ -60,6 +60,17 @@ def test_samples_are_averaged_for_typical():
     assert characteristics.spread(points) == (8.0, pytest.approx(8.5), 9.0)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_corners_without_tt_have_no_typical(order):
+    points = [point("slow_hot", 0.033), point("fast_cold", 0.069)][::order]
+    assert characteristics.spread(points) == (0.033, None, 0.069)
+    assert characteristics.taken_over({"name": "down_current_leaky"}, points).endswith("no typical")
+
+
+def test_one_corner_other_than_tt_has_no_typical():
+    assert characteristics.spread([point("slow_cold", 0.37)]) == (0.37, None, 0.37)
+
+
 def write(tmp_path, values):
     config = tmp_path / "lna.toml"
     config.write_text(CONFIG)
