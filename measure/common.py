@@ -96,6 +96,15 @@ def read_table(folder, filename, scale_name):
     return Table(path, scale, vectors)
 
 
+
+def read_transient(folder, filename, largest_step):
+    """A transient table whose time steps are all within largest_step, in seconds."""
+    table = read_table(folder, filename, "time")
+    step = float(np.max(np.diff(table.scale))) if len(table.scale) > 1 else np.inf
+    if step > largest_step:
+        raise MeasureError(f"{table.path}: time step of {step:.6g} s, more than {largest_step:g} s")
+    return table
+
 def _reject(path, names, body):
     for number, line in enumerate(body, start=2):
         for column, field in enumerate(line.split()):

@@ -1,6 +1,6 @@
 import numpy as np
 
-from measure.common import MeasureError, main, read_table, run_folder, time_mean, windows
+from measure.common import MeasureError, main, read_transient, run_folder, time_mean, windows
 
 # the settled windows by gate level
 LEVELS = {"on": 1, "down": 2, "final": 3}
@@ -76,11 +76,8 @@ def wake(table, case, down, final):
 def measure(parser, argv):
     folder = run_folder(parser.parse_args(argv))
 
-    table = read_table(folder, "pins.data", "time")
+    table = read_transient(folder, "pins.data", LARGEST_STEP)
     time = table.scale
-    step = float(np.max(np.diff(time))) if len(time) > 1 else np.inf
-    if step > LARGEST_STEP:
-        raise MeasureError(f"{table.path}: time step of {step:.6g} s, more than {LARGEST_STEP:g} s")
     gate = table.real("gate")
     found = {name: level_window(table, gate, name) for name in LEVELS}
     if not found["on"].stop <= found["down"].start < found["down"].stop <= found["final"].start:

@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from measure.common import MeasureError, main, read_table, run_folder, time_mean, windows
+from measure.common import MeasureError, main, read_transient, run_folder, time_mean, windows
 
 KINDS = ("vdd", "gp", "gn", "iref", "ivdd")
 CASE_VECTOR = re.compile(rf"({'|'.join(KINDS)})_(.+)")
@@ -34,11 +34,8 @@ def arrival(table, case, vdd, rail):
 def measure(parser, argv):
     folder = run_folder(parser.parse_args(argv))
 
-    table = read_table(folder, "startup.data", "time")
+    table = read_transient(folder, "startup.data", LARGEST_STEP)
     time = table.scale
-    step = float(np.max(np.diff(time))) if len(time) > 1 else np.inf
-    if step > LARGEST_STEP:
-        raise MeasureError(f"{table.path}: time step of {step:.6g} s, more than {LARGEST_STEP:g} s")
     gate = table.real("gate")
     check = single_window(table, gate, 0.5, 1.5, "check")
     final = single_window(table, gate, 1.5, np.inf, "final")

@@ -171,26 +171,24 @@ def test_missing_window_fails(tmp_path, write_wrdata, run_measure):
     assert "0 down windows" in run_measure("pins", tmp_path).reason
 
 
-def test_en_high_in_power_down_fails(tmp_path, write_wrdata, run_measure):
-    path = write_pins(write_wrdata, tmp_path)
+def rewrite(path, name, value):
+    """Set vector name of a written table to value(time, old value) on every row."""
     lines = path.read_text().splitlines()
-    column = lines[0].split().index("en_b")
+    column = lines[0].split().index(name)
     for row in range(1, len(lines)):
         fields = lines[row].split()
-        fields[column] = f"{VDD:.8e}"
+        fields[column] = f"{value(float(fields[0]), float(fields[column])):.8e}"
         lines[row] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
+
+
+def test_en_high_in_power_down_fails(tmp_path, write_wrdata, run_measure):
+    path = write_pins(write_wrdata, tmp_path)
+    rewrite(path, "en_b", lambda time, old: VDD)
     assert "en_b is not low in the power-down window" in run_measure("pins", tmp_path).reason
 
 
 def test_en_not_rising_fails(tmp_path, write_wrdata, run_measure):
     path = write_pins(write_wrdata, tmp_path)
-    lines = path.read_text().splitlines()
-    column = lines[0].split().index("en_a")
-    for row in range(1, len(lines)):
-        fields = lines[row].split()
-        if float(fields[0]) >= 2e-6:
-            fields[column] = f"{0.0:.8e}"
-        lines[row] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
+    rewrite(path, "en_a", lambda time, old: 0.0 if time >= 2e-6 else old)
     assert "en_a is not above 0 in the final window" in run_measure("pins", tmp_path).reason

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.common import MeasureError, read_table, tone_amplitude, windows
+from measure.common import MeasureError, read_table, read_transient, tone_amplitude, windows
 
 
 @pytest.fixture
@@ -52,3 +52,19 @@ def test_tone_amplitude_ignores_offset_and_phase():
     time = np.sort(np.random.default_rng(7).uniform(0, 10e-9, 2000))
     values = 0.3 + 0.02 * np.cos(2 * np.pi * 2e9 * time - 1.0)
     assert tone_amplitude(time, values, 2e9) == pytest.approx(0.02, rel=5e-3)
+
+
+@pytest.mark.parametrize("times, passes", [
+    ("0 1e-9 3e-9", True),      # largest step 2 ns
+    ("0 2e-9 5e-9", False),     # largest step 3 ns, at the end
+    ("0 3e-9 5e-9", False),     # largest step 3 ns, at the start
+    ("0", False),               # one point has no step
+])
+def test_transient_holds_its_largest_step(tmp_path, times, passes):
+    rows = "".join(f" {time} 1.0\n" for time in times.split())
+    (tmp_path / "step.data").write_text(" time v(a)\n" + rows)
+    if passes:
+        assert read_transient(tmp_path, "step.data", 2.5e-9).scale[-1] == pytest.approx(3e-9)
+    else:
+        with pytest.raises(MeasureError, match="time step of"):
+            read_transient(tmp_path, "step.data", 2.5e-9)
