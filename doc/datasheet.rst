@@ -690,5 +690,7 @@ Verification
 
 The sign-off run of 07f2bda spent 1881 s on the spec rows and 312 s on the faults, 36 min 33 s in
 all on 8 cores with nothing else running; that of lna_core took 11 s once the layout was built.
-The whole ``.ci/run`` of the commit before the input shunt (68351ae) took 15 min 25 s on a clean
-clone with 8 cores.
+The whole ``.ci/run`` of a687f35, whose design is that of 07f2bda, took 38 min 56 s on a clean
+clone with 8 cores (1840 s on the spec rows and 306 s on the faults, SIGNOFF PASS on both
+configurations, 497 tests passed); that of the commit before the input shunt (68351ae) took
+15 min 25 s.

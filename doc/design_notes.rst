@@ -842,4 +842,7 @@ The times were recorded with 115089d, and those of sparam and model with ac570d0
 
 The function bench runs 20 times in a sign-off (four corners and 16 mismatch samples at tt) and
 the power bench 20 times. The whole .ci/run of 6a1c128 took 13 min 55 s on a clean clone with 8
-cores, within the 30 minutes that CI aims at. All benches stay in CI.
+cores, within the 30 minutes that CI aims at. That of a687f35 took 38 min 56 s, over that aim and
+within the 120-minute bound. The difference was not broken down by bench; among the longest
+runs are the pins bench and the startup benches with their wake-up and hg-open cases (table
+above). All benches stay in CI.
