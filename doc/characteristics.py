@@ -71,6 +71,11 @@ def read_values(path):
     return values
 
 
+def sampled(point):
+    """A point of a mismatch sample or of a statistic over the samples, not of a corner."""
+    return " sample " in f" {point.where} " or bool(STATISTIC.search(point.where))
+
+
 def spread(points):
     """Least, typical and greatest value. Typical is the tt corner, or the mean over mismatch samples,
     and None for a row judged only at corners other than tt."""
@@ -78,7 +83,7 @@ def spread(points):
     corners = [point.value for point in points if point.where == TYPICAL]
     if len(corners) == 1:
         typical = corners[0]
-    elif all(point.where.startswith(f"{TYPICAL} ") or point.where.startswith(f"{TYPICAL},") for point in points):
+    elif all(sampled(point) for point in points):
         typical = sum(values) / len(values)
     else:
         typical = None

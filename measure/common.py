@@ -145,6 +145,15 @@ def windows(gate, low=0.5, high=math.inf):
     return [slice(start, stop) for start, stop in zip(starts, stops)]
 
 
+def one_window(table, gate, name, takes):
+    """The one window of gate at or above 0.5 whose level at its middle sample takes() accepts; the
+    level is read at the middle, so a sample on an edge joins its window."""
+    found = [window for window in windows(gate, 0.5) if takes(gate[(window.start + window.stop - 1) // 2])]
+    if len(found) != 1:
+        raise MeasureError(f"{table.path}: {len(found)} {name} windows, exactly one expected")
+    return found[0]
+
+
 def window_mode(time, hg, window):
     middle = 0.5 * (time[window.start] + time[window.stop - 1])
     level = np.interp(middle, time, hg)

@@ -1,6 +1,6 @@
 import numpy as np
 
-from measure.common import MeasureError, main, read_transient, run_folder, time_mean, windows
+from measure.common import MeasureError, main, one_window, read_transient, run_folder, time_mean
 
 # the settled windows by gate level
 LEVELS = {"on": 1, "down": 2, "final": 3}
@@ -14,16 +14,6 @@ BAND = 0.02
 
 # a current peak of 10 ns after en must hold several samples
 LARGEST_STEP = 2.5e-9
-
-
-def level_window(table, gate, name):
-    # a window's level is its gate at the middle sample, so a sample on an edge joins its window
-    level = LEVELS[name]
-    found = [window for window in windows(gate, 0.5)
-             if abs(gate[(window.start + window.stop - 1) // 2] - level) < 0.5]
-    if len(found) != 1:
-        raise MeasureError(f"{table.path}: {len(found)} {name} windows, exactly one expected")
-    return found[0]
 
 
 def mean(time, values, window):
@@ -79,7 +69,8 @@ def measure(parser, argv):
     table = read_transient(folder, "pins.data", LARGEST_STEP)
     time = table.scale
     gate = table.real("gate")
-    found = {name: level_window(table, gate, name) for name in LEVELS}
+    found = {name: one_window(table, gate, name, lambda value, level=level: abs(value - level) < 0.5)
+             for name, level in LEVELS.items()}
     if not found["on"].stop <= found["down"].start < found["down"].stop <= found["final"].start:
         raise MeasureError(f"{table.path}: the on, power-down and final windows are out of order")
 

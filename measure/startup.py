@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from measure.common import MeasureError, main, read_transient, run_folder, time_mean, windows
+from measure.common import MeasureError, main, one_window, read_transient, run_folder, time_mean
 
 KINDS = ("vdd", "gp", "gn", "iref", "ivdd")
 CASE_VECTOR = re.compile(rf"({'|'.join(KINDS)})_(.+)")
@@ -12,14 +12,6 @@ ARRIVAL = 0.05
 
 # a current peak of 10 ns must hold several samples
 LARGEST_STEP = 2.5e-9
-
-
-def single_window(table, gate, low, high, name):
-    # a window's kind is its gate level at the middle, so a sample on the edge joins its window
-    found = [window for window in windows(gate, 0.5) if low <= gate[(window.start + window.stop - 1) // 2] < high]
-    if len(found) != 1:
-        raise MeasureError(f"{table.path}: {len(found)} {name} windows, exactly one expected")
-    return found[0]
 
 
 def arrival(table, case, vdd, rail):
@@ -37,8 +29,8 @@ def measure(parser, argv):
     table = read_transient(folder, "startup.data", LARGEST_STEP)
     time = table.scale
     gate = table.real("gate")
-    check = single_window(table, gate, 0.5, 1.5, "check")
-    final = single_window(table, gate, 1.5, np.inf, "final")
+    check = one_window(table, gate, "check", lambda value: 0.5 <= value < 1.5)
+    final = one_window(table, gate, "final", lambda value: value >= 1.5)
 
     # cases from vector suffixes
     cases = sorted({match.group(2) for match in map(CASE_VECTOR.fullmatch, table.names()) if match})

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.common import MeasureError, read_table, read_transient, tone_amplitude, windows
+from measure.common import MeasureError, one_window, read_table, read_transient, tone_amplitude, windows
 
 
 @pytest.fixture
@@ -68,3 +68,18 @@ def test_transient_holds_its_largest_step(tmp_path, times, passes):
     else:
         with pytest.raises(MeasureError, match="time step of"):
             read_transient(tmp_path, "step.data", 2.5e-9)
+
+
+class Named:
+    path = "gate.data"
+
+
+def test_one_window_is_found_by_its_level():
+    gate = np.array([0, 1, 1, 1, 0, 2, 2, 0, 1, 3, 3, 3, 0], dtype=float)
+    # the window from 8 to 12 starts with a sample of 1 on its edge and is a level-3 window by its middle
+    assert one_window(Named, gate, "down", lambda value: value == 2) == slice(5, 7)
+    assert one_window(Named, gate, "final", lambda value: value == 3) == slice(8, 12)
+    with pytest.raises(MeasureError, match="gate.data: 0 late windows, exactly one expected"):
+        one_window(Named, gate, "late", lambda value: value > 3)
+    with pytest.raises(MeasureError, match="gate.data: 2 any windows, exactly one expected"):
+        one_window(Named, gate, "any", lambda value: value < 3)
