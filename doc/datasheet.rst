@@ -256,7 +256,7 @@ Power-up and mode change
 The startup testbenches bring the reference up 1 us before and 1 us after the supply, with hg
 held high from power-up (startup) and held low (startup_lg), each through the kit inverter fed
 from the same supply. en is driven high by its own kit inverter, so it rises with the supply in
-those cases, and each bench has a case of its own in which en rises 1.1 us after the supply,
+those cases, and each bench has a case of its own in which en rises 1 us after the supply is up,
 with the reference up first. startup_lg powers up once more with hg left open, reference first. In the
 sign-off run, in every case and at every corner, the supply current after the supply arrived
 peaked at most 1.0004 times its settled value in high gain and 1.0000 times in low-current mode,

@@ -681,33 +681,35 @@ high gain's IIP3 instead (5.04 to 4.86 dBm at tt, 7.18 to 7.05 dBm at fast_cold 
 Power-down and pin states
 -------------------------
 
-An enable pin en turns the IP off. Its low level cuts the vcas branch with a footer under the
-triode device xmc1, pulls vb to vss through a 4 um NMOS (xmvb, from the inverse of en), and forces
-the mode logic into its low-current state, because hgb is made by a NAND of hg and en. The footer
-costs no headroom, where a header on the 30 to 45 uA of the branch would have needed 25 to 30 um to
-stay under 5 mV at slow_cold. With the branch cut, vcas rises to vdd through its rppd and the
-start-up PMOS, whose gate follows vcas, stays off. vb then sits about 21 mV above vss at slow_cold
-with the reference still flowing (schematic, scratch transient), so M1, the replicas and the
-start-up diode carry only leakage. The cascode gates rest at vdd with node x floating about 0.72 V
-below them, in series with the off M1. The reference's 100 uA then flows into xmvb, so the
-reference must be switched off with en.
+An enable pin en turns the IP off. Its low level cuts the vcas branch with a footer under the triode
+device xmc1, pulls vb to vss through a 4 um NMOS (xmvb, from the inverse of en), and forces the mode
+logic into its low-current state, because hgb is made by a NAND of hg and en. The footer costs no
+headroom, where a header on the 30 to 45 uA of the branch would have needed 25 to 30 um to stay
+under 5 mV at slow_cold (first-order estimate). With the branch cut, vcas rises to vdd through its
+rppd and the start-up PMOS, whose gate follows vcas, stays off. vb then sits about 21 mV above vss
+at slow_cold with the reference still flowing (schematic, scratch transient, recorded with 07f2bda),
+so M1, the replicas and the start-up diode carry only leakage. The cascode gates rest at vdd with
+node x floating about 0.72 V below them, in series with the off M1 (same run). The reference's
+current then flows into xmvb (102.0 to 103.7 uA, row down_iref), so the reference must be switched
+off with en.
 
 Both pins carry a weak pull-down, an NMOS of 0.15 um by 40 um with its gate on vdd, so that an
 open hg selects the low-current mode and an open en powers the IP down. A driven-high pin feeds it
-0.34 uA at slow_hot, 0.60 uA at tt and 0.97 uA at fast_cold (single device, operating point).
+0.34 uA at slow_hot, 0.60 uA at tt and 0.97 uA at fast_cold (row pin_pulldown, extracted, in the
+sign-off run of 07f2bda).
 
 The first cut left each pin on its pull-down alone, with hg also driving the 40 um tank-shunt
-switch. At power-up an open pin then rose with the supply: the pull-down's 6 um2 gate on vdd
-couples about 30 fF of the ramp into its own drain, the shunt switch's gate added its capacitance
-to vdd, and the pull-down only conducts once vdd passes its threshold. With the reference 1 us
-ahead of a 100 ns supply ramp, an open hg reached 1.19 V, the mode logic held high gain for about
-50 ns, and the supply current peaked at 1.92 times the settled low-current value at tt and 1.84
-times at slow_hot (startup_lg, case early_open, schematic), against the 1.5 of
-``startup_peak_lg``. An open en rose to 0.86 V and the core drew 0.94 mA for about 50 ns while
-off. A 12 um cmim from each pin to vss (about 220 fF) now holds an open pin under 0.15 V (0.14 V
-on hg and 0.15 V on en at tt, schematic, scratch transient), and an inverter buffers hgb into hgi
-for the shunt switch, so the pin sees only the NAND's gates. The peak with hg open became 1.00
-times settled (startup_lg, tt, schematic), and the open en no longer wakes the core.
+switch. At power-up an open pin then rose with the supply: the pull-down's 6 um2 gate on vdd couples
+about 30 fF (first-order estimate) of the ramp into its own drain, the shunt switch's gate added its capacitance to vdd,
+and the pull-down only conducts once vdd passes its threshold. With the reference 1 us ahead of a
+100 ns supply ramp, an open hg reached 1.19 V, the mode logic held high gain for about 50 ns, and
+the supply current peaked at 1.92 times the settled low-current value at tt and 1.84 times at
+slow_hot (startup_lg, case early_open, schematic, recorded with 07f2bda), against the 1.5 of
+``startup_peak_lg``. An open en rose to 0.86 V and the core drew 0.94 mA for about 50 ns while off.
+A 12 um cmim from each pin to vss (about 220 fF) now holds an open pin under 0.15 V (0.14 V on hg
+and 0.15 V on en at tt, schematic, scratch transient of 07f2bda), and an inverter buffers hgb into
+hgi for the shunt switch, so the pin sees only the NAND's gates. The peak with hg open became 1.00
+times settled (startup_lg, tt, schematic, 07f2bda), and the open en no longer wakes the core.
 
 On the extracted core, in the sign-off run of 07f2bda, the supply current in power-down was at
 most 0.037 uA at tt and slow_cold and 0.069 uA at slow_hot and fast_cold, the reference pin took

@@ -101,7 +101,7 @@ curves, the two-tone and compression records and the model beside the transistor
 The model bench also prints the gain step between the modes at the pins (row gain_step, a
 record): 6.70 to 7.16 dB on the extracted layout. The start-up rows take the reference 1 us before
 and 1 us after the supply, with hg high from power-up (startup) and low (startup_lg), en rising
-with the supply and, in a case of its own, 1.1 us after it; startup_lg also powers up with hg
+with the supply and, in a case of its own, 1 us after the supply is up; startup_lg also powers up with hg
 open. In power-down the reference's current still flows into the iref pin (down_iref), so the
 reference must be switched off with en; the supply rows in power-down do not count it.
 startup_pin reads 0 when the pin stays below its settled value before the supply, as it does in
