@@ -583,10 +583,12 @@ def cascode_pair(drawing, pair):
             drawing.box("topmetal1", min(strip[0], end), own - LINE / 2, max(strip[1], end), own + LINE / 2)
             drawing.box("topmetal1", min(-end, across - 0.9), far - LINE / 2, max(-end, across + 0.9),
                         far + LINE / 2)
-            drawing.stack("metal2", "topmetal1", across - 0.9, far - LINE / 2, across + 0.9, far + LINE / 2)
+            target, landing = across, far
+            drawing.stack("metal2", "topmetal1", target - 0.9, landing - LINE / 2, target + 0.9,
+                          landing + LINE / 2)
             gy = gate_y[section]
-            drawing.box("metal2", across - 0.3, far, across + 0.3, gy + 0.3)
-            drawing.cuts(0, across - 0.3, gy - 0.3, across + 0.3, gy + 0.3)
+            drawing.box("metal2", target - 0.3, landing, target + 0.3, gy + 0.3)
+            drawing.cuts(0, target - 0.3, gy - 0.3, target + 0.3, gy + 0.3)
     for section, ends in heights.items():
         cross(drawing, "topmetal1", "metal5", *(ends if straight[section] == "p" else ends[::-1]), LINE, reach)
     nets["cap_top"] = base - 0.6 + outline
