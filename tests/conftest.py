@@ -84,8 +84,12 @@ def run_measure():
 
 @pytest.fixture
 def run_ngspice():
-    def run(deck, folder):
-        shutil.copy(CASES / deck, folder)
+    def run(deck, folder, text=None):
+        # a deck from tests/cases, or the given text written under its name
+        if text is None:
+            shutil.copy(CASES / deck, folder)
+        else:
+            (Path(folder) / deck).write_text(text)
         (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
         completed = subprocess.run(
             ["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=60)

@@ -1,9 +1,51 @@
+import math
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
+
+BENCH = Path(__file__).resolve().parents[1] / "bench"
+SOURCE = re.compile(r"^rsource\s+\S+\s+\S+\s+(\S+)(.*)$", re.MULTILINE)
+HOLD = re.compile(r"\b(rsource|source_dtemp)\b")
+# the benches that drive the LNA from a 100 ohm source resistor
+SOURCED = sorted(path.stem for path in BENCH.glob("*.sp") if SOURCE.search(path.read_text()))
+PAD_LOSS = 10 ** 0.6
 
 
 def write_spectrum(write_wrdata, folder, frequency=(1e9, 3e9), spectrum=(2e-9, 4e-9), name="inoise_spectrum"):
     return write_wrdata(folder / "noise.data", "frequency", np.array(frequency), {name: np.array(spectrum)})
+
+
+def source_holding(bench):
+    """A testbench's source statement moved onto the nodes src and inp, and the lines that refer to it
+    elsewhere in the deck, which hold its temperature."""
+    text = (BENCH / f"{bench}.sp").read_text()
+    statements = SOURCE.findall(text)
+    assert len(statements) == 1, f"{bench}.sp: {len(statements)} rsource statements"
+    value, parameters = statements[0]
+    assert value == "100", f"{bench}.sp: rsource is {value}, not 100 ohm"
+    hold = [line for line in text.splitlines() if HOLD.search(line) and not line.startswith(("rsource", "*"))]
+    return f"rsource src inp 100{parameters}", "\n".join(hold)
+
+
+def test_noise_bench_has_a_source():
+    assert "noise" in SOURCED
+
+
+@pytest.mark.parametrize("bench", SOURCED)
+@pytest.mark.parametrize("celsius", [-20.0, 27.0, 85.0])
+def test_matched_pad_from_bench_source(tmp_path, run_ngspice, run_measure, bench, celsius):
+    # a matched pad of loss L at T has F = 1 + (L - 1) T / 290 K when its source is at 290 K; at the
+    # corners' temperatures a source at 317 K reads 0.1 dB high
+    statement, hold = source_holding(bench)
+    deck = (Path(__file__).parent / "cases" / "measure_noise_pad_source.sp").read_text()
+    deck = deck.replace("@TEMP@", f"{celsius:g}").replace("@SOURCE@", statement).replace("@HOLD@", hold)
+    run_ngspice("measure_noise_pad_source.sp", tmp_path, text=deck)
+
+    expected = 10 * math.log10(1 + (PAD_LOSS - 1) * (celsius + 273.15) / 290)
+    figures = run_measure("noise", tmp_path, "--source-ohms", "100").figures
+    assert figures["nf_hg_db"] == pytest.approx(expected, abs=0.005)
 
 
 def test_matched_pad_from_ngspice(tmp_path, run_ngspice, run_measure):
