@@ -23,7 +23,7 @@ xenable en 0 vdd 0 sg13g2_inv_1
 bamplitude amplitude 0 v = emf(level(floor(time/period) - 1)) +
 + (emf(level(floor(time/period))) - emf(level(floor(time/period) - 1))) * min((time - floor(time/period)*period)/ramp, 1)
 bsource src 0 v = v(amplitude) * sin(2*pi*frequency*time)
-rsource src single 100 temp=16.85
+rsource src single 100
 xbalun single inp inn 0 balun
 
 xdut inp inn outp outn hg en iref vdd 0 lna
@@ -37,6 +37,9 @@ cloadn outn 0 150f
 .csparam tstop={(count+1)*period}
 
 .control
+* the source resistor at 290 K, as in the noise bench
+let source_dtemp = 16.85 - $temp
+alter rsource dtemp = $&source_dtemp
 set wr_singlescale
 set wr_vecnames
 * the bias probes sit on nets of the core's own level, since the extracted netlist keeps no inner names

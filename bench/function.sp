@@ -15,7 +15,7 @@ xenable en 0 vdd 0 sg13g2_inv_1
 .param tone=28.284m
 venvelope envelope 0 pwl(0 0 0.99u 0 0.991u 1 1.021u 1 1.022u 0 1.89u 0 1.891u 1 1.921u 1 1.922u 0 2.79u 0 2.791u 1 2.821u 1 2.822u 0)
 btone src 0 v = {tone}*v(envelope)*sin(2*pi*2e9*time)
-rsource src single 100 temp=16.85
+rsource src single 100
 xbalun single inp inn 0 balun
 
 vgate gate 0 pwl(0 0 1.0u 0 1.0001u 1 1.02u 1 1.0201u 0 1.9u 0 1.9001u 1 1.92u 1 1.9201u 0 2.8u 0 2.8001u 1 2.82u 1 2.8201u 0)
@@ -25,6 +25,9 @@ cloadp outp 0 150f
 cloadn outn 0 150f
 
 .control
+* the source resistor at 290 K, as in the noise bench
+let source_dtemp = 16.85 - $temp
+alter rsource dtemp = $&source_dtemp
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(outp) v(outn) v(hg) v(gate)

@@ -16,8 +16,8 @@ xenable en 0 vdd 0 sg13g2_inv_1
 * settled windows, one in each mode
 vgate gate 0 pwl(0 0 1.0u 0 1.0001u 1 1.2u 1 1.2001u 0 2.3u 0 2.3001u 1 2.5u 1)
 
-* quiet source
-rsource single 0 100 temp=16.85
+* quiet source, its resistor held at 290 K as in the noise bench
+rsource single 0 100
 xbalun single inp inn 0 balun
 
 xdut inp inn outp outn hg en iref vdd 0 lna
@@ -25,6 +25,9 @@ cloadp outp 0 150f
 cloadn outn 0 150f
 
 .control
+* the source resistor at 290 K, as in the noise bench
+let source_dtemp = 16.85 - $temp
+alter rsource dtemp = $&source_dtemp
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(iref) i(vpin) i(viref) v(hg) v(gate) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.sp) v(xdut.sn)

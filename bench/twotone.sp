@@ -16,7 +16,7 @@ xenable en 0 vdd 0 sg13g2_inv_1
 .param tone=28.2843m low=1.95e9 high=2.05e9
 vlow src mid sin(0 {tone} {low})
 vhigh mid 0 sin(0 {tone} {high})
-rsource src single 100 temp=16.85
+rsource src single 100
 xbalun single inp inn 0 balun
 
 xdut inp inn outp outn hg en iref vdd 0 lna
@@ -31,6 +31,9 @@ cloadn outn 0 150f
 .csparam tstop={stop}
 
 .control
+* the source resistor at 290 K, as in the noise bench
+let source_dtemp = 16.85 - $temp
+alter rsource dtemp = $&source_dtemp
 set wr_singlescale
 set wr_vecnames
 * the bias probes sit on nets of the core's own level, since the extracted netlist keeps no inner names

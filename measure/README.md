@@ -49,7 +49,7 @@ sparam4_M.data comes from the same testbench with the baluns cut off and a 50 oh
 
 The single-ended matrix S is converted to mixed mode as Smm = M S M^-1, as in Combined Differential and Common-Mode Scattering Parameters: Theory and Simulation (the conversion from standard to mixed-mode S-parameters), where the rows of M are (1, -1, 0, 0), (0, 0, 1, -1), (1, 1, 0, 0) and (0, 0, 1, 1), each divided by √2. Smm then holds Sdd, Sdc, Scd and Scc as 2 by 2 blocks, input before output, with references of 100 ohm differential and 25 ohm common mode. k_cm_min_M is the least K and delta_cm_max_M the largest |Delta| of Scc from 0.1 to 10 GHz, by the formulas above. scc11_max_M and scc22_max_M are the largest |Scc11| and |Scc22| over the same span. A value above 1 means that the common-mode port has a negative resistance there, which K can hide while |Scc12 Scc21| is small. k_dd_min_M is the least K of Sdd over the same span and is given for information, as a check on the 2-port run. It can differ from k_min_M only through mode conversion, because the baluns short the common mode while the single-ended ports terminate it in 25 ohm. A mixed-mode transmission (Scc12, Scc21, Sdd12 or Sdd21) is taken as zero when it is below 1e-6 of the sum of the magnitudes of the single-ended entries that form it, because only the rounding of the file is then left of it.
 
-The noise figure is 10 log10(v^2 / (4 k T0 R)) with T0 = 290 K, where v is inoise_spectrum interpolated linearly at --at and R is --source-ohms. The input source's own resistor must therefore be at 290 K and be the only source resistance.
+The noise figure is 10 log10(v^2 / (4 k T0 R)) with T0 = 290 K, where v is inoise_spectrum interpolated linearly at --at and R is --source-ohms. The input source's own resistor must therefore be at 290 K and be the only source resistance. A testbench holds it there by setting its dtemp to 16.85 C less the circuit's temperature, since a resistor's noise temperature is the circuit's plus its dtemp; an instance temp= does not set it.
 
 In function.data, vin and vout are resampled in each window onto a uniform grid of at least 32 points a period. An offset, a sine and a cosine at the tone frequency are fitted by least squares, and the gain is 20 log10 of the ratio of the output and input amplitudes. margin_db is the least gain minus its mode's limit over all windows. swing_max_v is the largest deviation of outp or outn from its own time-weighted mean in the same window.
 
@@ -136,4 +136,4 @@ The tests are under tests/ (test_measure_*.py, with decks in tests/cases/measure
 
     build/venv/bin/python -m pytest tests/test_measure_*.py
 
-ngspice must be on the path. Two tests run it on resistive pads between 100 ohm differential ports, whose S-parameters and noise figure are known in closed form, and two on a differential L pad between four 50 ohm single-ended ports, numbered in two orders, whose mixed-mode S-parameters are known in closed form. One runs it on a series RLC and an RC loaded divider, whose gains are known in closed form as well, and one checks the wrdata layout above. The others write their own data in the wrdata layout to a temporary folder. The net finder of measure.crosscouple is tested on a small schematic-style and a flat extracted-style netlist in tests/cases/.
+ngspice must be on the path. Two tests run it on resistive pads between 100 ohm differential ports, whose S-parameters and noise figure are known in closed form, and two on a differential L pad between four 50 ohm single-ended ports, numbered in two orders, whose mixed-mode S-parameters are known in closed form. The noise pad runs once more at -20, 27 and 85 C, fed from the source resistor of each testbench that has one, with the lines that hold it at 290 K, against F = 1 + (L - 1) T / 290 K. One runs it on a series RLC and an RC loaded divider, whose gains are known in closed form as well, and one checks the wrdata layout above. The others write their own data in the wrdata layout to a temporary folder. The net finder of measure.crosscouple is tested on a small schematic-style and a flat extracted-style netlist in tests/cases/.
