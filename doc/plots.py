@@ -20,7 +20,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import ac, noise, sparam, twotone
-from measure.common import MeasureError, band, command_parser, guarded, read_table
+from measure.common import MeasureError, Parser, band, command_parser, guarded, read_table
 
 CONFIG = "signoff/lna.toml"
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
@@ -28,6 +28,9 @@ RUN = Path("build/plots/sim")
 LOG = Path("build/plots/sim.log")
 OUTPUT = ROOT / "doc"
 BENCHES = ("ac", "noise", "sparam", "model")
+# each picture and the benches that it is drawn from
+PICTURES = {"gain": ("ac", "model"), "noise": ("noise", "model"), "s11": ("sparam",), "stability": ("sparam",),
+            "twotone": ()}
 
 # the two-tone record of make twotone, on the extracted core in the low-current mode at tt, and the model beside it
 TWOTONE = Path("build/twotone")
@@ -92,7 +95,9 @@ def run_title(folder):
     folder = Path(folder)
     if folder.parent.parent.name != "spec":
         raise MeasureError(f"{folder}: not a run folder (.../spec/BENCH/CORNER)")
-    return f"{netlist_kind(folder)}, {corner_settings(folder.name)}, signoff sim {folder.parent.name}"
+    # a sign-off run leaves its report.json beside spec/, which signoff sim does not write
+    command = "signoff run" if (folder.parents[2] / "report.json").is_file() else "signoff sim"
+    return f"{netlist_kind(folder)}, {corner_settings(folder.name)}, {command} {folder.parent.name}"
 
 
 # settings that a figure's caption gives, left out of its title
@@ -339,30 +344,36 @@ def plot_stability(curves, limits, title, path):
 
 
 def plot_run(run, output=OUTPUT, limits_path=LIMITS, twotone_run=None,
-             comparison=ROOT / TWOTONE / "comparison.csv"):
+             comparison=ROOT / TWOTONE / "comparison.csv", only=tuple(PICTURES)):
+    unknown = [name for name in only if name not in PICTURES]
+    if unknown or not only:
+        raise MeasureError(f"pictures {' '.join(unknown) or '(none)'}: one or more of {' '.join(PICTURES)} expected")
     limits = read_limits(limits_path)
-    folders = {bench: bench_folder(run, bench) for bench in BENCHES}
+    needed = [bench for bench in BENCHES if any(bench in PICTURES[name] for name in only)]
+    folders = {bench: bench_folder(run, bench) for bench in needed}
     titles = {bench: run_title(folder) for bench, folder in folders.items()}
     for bench, title in titles.items():
         if not title.startswith("extracted layout"):
             raise MeasureError(f"{folders[bench]}: lna_core was simulated from its schematic, not its layout")
 
     # every curve is read and checked before any picture is written
+    readers = {"ac": gain_curves, "noise": noise_curve, "sparam": sparam_curves, "model": model_curves}
     with np.errstate(divide="raise", over="raise", invalid="raise", under="ignore"):
-        gain = gain_curves(folders["ac"])
-        noise_figure = noise_curve(folders["noise"])
-        match = sparam_curves(folders["sparam"])
-        model = model_curves(folders["model"])
-        record = twotone_record(twotone_run or twotone_folder(ROOT / TWOTONE_RUN), comparison)
+        curves = {bench: readers[bench](folder) for bench, folder in folders.items()}
+        if "twotone" in only:
+            record = twotone_record(twotone_run or twotone_folder(ROOT / TWOTONE_RUN), comparison)
 
     output = Path(output)
-    return [
-        plot_gain(gain, limits, titles["ac"] + " and model", output / "lna_gain.png", model),
-        plot_noise(noise_figure, limits, titles["noise"] + " and model", output / "lna_noise_figure.png", model),
-        plot_match(match, limits, titles["sparam"], output / "lna_s11.png"),
-        plot_stability(match, limits, titles["sparam"], output / "lna_stability.png"),
-        plot_twotone(*record, output / "lna_twotone.png"),
-    ]
+    draw = {
+        "gain": lambda: plot_gain(curves["ac"], limits, titles["ac"] + " and model", output / "lna_gain.png",
+                                  curves["model"]),
+        "noise": lambda: plot_noise(curves["noise"], limits, titles["noise"] + " and model",
+                                    output / "lna_noise_figure.png", curves["model"]),
+        "s11": lambda: plot_match(curves["sparam"], limits, titles["sparam"], output / "lna_s11.png"),
+        "stability": lambda: plot_stability(curves["sparam"], limits, titles["sparam"], output / "lna_stability.png"),
+        "twotone": lambda: plot_twotone(*record, output / "lna_twotone.png"),
+    }
+    return [draw[name]() for name in PICTURES if name in only]
 
 
 # two-tone spectrum
@@ -500,7 +511,14 @@ def twotone_record(folder, comparison):
 
 def main():
     def draw():
-        for path in plot_run(simulate()):
+        parser = Parser(prog="doc/plots.py")
+        parser.add_argument("--run", help="a finished run to draw from (the --out folder of signoff sim, or "
+                                          "build/signoff/lna of signoff run) in place of a new signoff sim")
+        parser.add_argument("--only", nargs="+", choices=list(PICTURES), default=list(PICTURES),
+                            help="the pictures to draw")
+        arguments = parser.parse_args()
+        run = Path(arguments.run) if arguments.run else simulate()
+        for path in plot_run(run, only=arguments.only):
             print(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
     guarded("doc/plots.py", draw, strict=False)
 

@@ -185,6 +185,41 @@ def test_schematic_run_fails(tmp_path, write_wrdata):
         plot_fake(tmp_path / "run", tmp_path)
 
 
+def test_one_picture_from_run(tmp_path, write_wrdata):
+    # the noise figure needs the noise and model benches only, and no two-tone record
+    fake_run(tmp_path / "run", write_wrdata)
+    for bench in ("ac", "sparam"):
+        for path in sorted((tmp_path / "run" / "spec" / bench / "tt").iterdir()):
+            path.unlink()
+    paths = plots.plot_run(tmp_path / "run", tmp_path, twotone_run=tmp_path / "none", comparison=tmp_path / "none.csv",
+                           only=("noise",))
+    assert [path.name for path in paths] == ["lna_noise_figure.png"]
+    assert imread(paths[0]).shape[:2] == (400, 640)
+
+
+@pytest.mark.parametrize("only, reason", [(("noise", "bode"), "pictures bode"), ((), "pictures [(]none[)]")])
+def test_unknown_picture_fails(tmp_path, write_wrdata, only, reason):
+    fake_run(tmp_path / "run", write_wrdata)
+    with pytest.raises(MeasureError, match=reason):
+        plots.plot_run(tmp_path / "run", tmp_path, only=only)
+
+
+def test_command_from_missing_run_fails(tmp_path):
+    completed = subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), "--run", str(tmp_path / "none"),
+                                "--only", "noise"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert completed.returncode == 1
+    assert completed.stdout == ""
+    assert completed.stderr.splitlines() == [f"doc/plots.py: {tmp_path / 'none' / 'spec' / 'noise' / 'tt'}: run folder missing"]
+
+
+def test_command_with_unknown_picture_fails(tmp_path):
+    completed = subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), "--run", str(tmp_path), "--only", "bode"],
+                               cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert completed.returncode == 1
+    assert completed.stdout == ""
+    assert "invalid choice: 'bode'" in completed.stderr
+
+
 # titles
 
 def test_title_names_the_run(tmp_path, write_wrdata):
@@ -192,6 +227,9 @@ def test_title_names_the_run(tmp_path, write_wrdata):
     assert plots.run_title(folders["ac"]) == "extracted layout, tt, signoff sim ac"
     (folders["noise"] / "cells.spice").write_text(SCHEMATIC)
     assert plots.run_title(folders["noise"]) == "schematic, tt, signoff sim noise"
+    # a sign-off run leaves its report beside spec/
+    (tmp_path / "run" / "report.json").write_text("{}")
+    assert plots.run_title(folders["ac"]) == "extracted layout, tt, signoff run ac"
 
 
 @pytest.mark.parametrize("cells, reason", [
