@@ -78,9 +78,9 @@ makes it the more linear mode, and detunes its input to below the band, so its S
 Operating conditions
 --------------------
 
-Every figure is taken with the 100 ohm differential source at 290 K through an ideal bench
-balun, 150 fF on each output, hg and en each driven by a kit inverter, and iref from a PMOS
-mirror of kit devices fed from vdd. The corners are the following.
+Every figure is taken with the 100 ohm differential source (at 290 K for the noise figure at
+every corner) through an ideal bench balun, 150 fF on each output, hg and en each driven by a kit
+inverter, and iref from a PMOS mirror of kit devices fed from vdd. The corners are the following.
 
 .. list-table::
    :header-rows: 1
@@ -115,8 +115,9 @@ Electrical characteristics
 --------------------------
 
 Unless another run is named, every figure in this datasheet comes from the sign-off run, which
-is ``signoff run signoff/lna.toml`` in a clone of commit 07f2bda. It ended SIGNOFF PASS and
-simulated the extracted layout of lna_core with its coils and testbench around it.
+is ``signoff run signoff/lna.toml`` in a clone of commit 279bde6, whose circuit and layout are
+those of commit 07f2bda. It ended SIGNOFF PASS and simulated the extracted layout of lna_core with
+its coils and testbench around it.
 
 The table below is generated from the values.csv of that run and gives each row that signoff
 holds. For a row judged at the four corners, the minimum and maximum are the least and greatest
@@ -157,14 +158,15 @@ Curves
    Output spectrum of the two-tone transient in low-current mode at -30 dBm a tone, tones at 1.95
    and 2.05 GHz, extracted layout, tt, 1 ps largest step.
 
-The curves were drawn by ``make plots`` (doc/plots.py) at commit b351e0d, from a ``signoff sim``
-run of signoff/lna.toml at tt of the ac, noise, sparam and model benches on the extracted core,
-and from the record of ``make twotone`` on the extracted core (the same commit). Each plot's title
-names its netlist, corner and bench. They were not drawn again after the matched redraw of
-07f2bda, whose sign-off run moved the gains at tt by at most 0.03 dB and S11 by at most 0.13 dB
-against the run of b351e0d. ``make touchstone`` writes the differential S-parameters of both
-modes at tt as build/touchstone/lna_hg.s2p and lna_lg.s2p (Touchstone 1.0, 100 ohm reference),
-for the next stage's designers.
+The noise figure was drawn by ``doc/plots.py --run build/signoff/lna --only noise`` from the
+noise and model benches at tt of the sign-off run. The other curves were drawn by ``make plots``
+(doc/plots.py) at commit b351e0d, from a ``signoff sim`` run of signoff/lna.toml at tt of the ac,
+sparam and model benches on the extracted core, and from the record of ``make twotone`` on the
+extracted core (the same commit). Each plot's title names its netlist, corner and bench. They
+were not drawn again after the matched redraw of 07f2bda, whose sign-off run moved the gains at
+tt by at most 0.03 dB and S11 by at most 0.13 dB against the run of b351e0d. ``make touchstone``
+writes the differential S-parameters of both modes at tt as build/touchstone/lna_hg.s2p and
+lna_lg.s2p (Touchstone 1.0, 100 ohm reference), for the next stage's designers.
 
 Bias reference
 --------------
@@ -287,11 +289,11 @@ third-order Volterra estimate from the Taylor coefficients of every transistor's
 of its gate, drain and source charges up to the third order in Vgs, Vds and Vbs, swept at each
 device's own operating point at the corner. The second-order products at the sum and the
 difference of the tones are solved in the common-mode half circuit, which holds the bias network
-shared by both sides (the cascode gate taps, their 40 kohm chains and the reservoirs). The figures
-below were printed by the model bench on the devices of the extracted core at each corner in the
-sign-off run (commit 07f2bda). Each is the lower of the intercepts of the two third-order
-products. The low-current row for tones at 1.95 and 2.05 GHz is the row iip3_lg, and the step
-between the modes for the same tones is the row iip3_step.
+shared by both sides (the cascode gate taps, their 40 kohm chains and the reservoirs). The
+figures below were printed by the model bench on the devices of the extracted core at each corner
+in the sign-off run. Each is the lower of the intercepts of the two third-order products. The
+low-current row for tones at 1.95 and 2.05 GHz is the row iip3_lg, and the step between the modes
+for the same tones is the row iip3_step.
 
 .. list-table::
    :header-rows: 1
@@ -542,7 +544,7 @@ as follows. Nothing is fitted to the amplifier's gain.
    * - next stage's 150 fF and the 100 ohm source
      - constants of the model, equal to the testbench's load and source
 
-The gains below were printed by the model bench in the sign-off run (commit 07f2bda, extracted).
+The gains below were printed by the model bench in the sign-off run (extracted).
 The extracted layout's gain is that of the ac testbench, which the model bench runs on the same
 netlist. The rows model_gain_hg and model_gain_lg hold the difference.
 
@@ -576,8 +578,9 @@ netlist. The rows model_gain_hg and model_gain_lg hold the difference.
      - 10.309
 
 In the same run the model's noise figure in high-gain mode at 2.0 GHz was 1.91 dB at tt against
-2.15 dB from .noise on the extracted core (row nf_hg), and 2.50 against 2.70 dB at slow_hot. It
-leaves out induced gate noise and reads 0.2 to 0.3 dB under .noise. No row holds it.
+1.89 dB from .noise on the extracted core (row nf_hg), and 2.50 against 2.48 dB at slow_hot. It
+leaves out induced gate noise and reads 0.01 to 0.03 dB over .noise at the four corners. No row
+holds it.
 
 Cross-coupling
 --------------
@@ -596,20 +599,20 @@ sign-off run, and the rows gain_lift and m3_share_ratio are drawn from it.
      - Cascode share of the output noise, coupled and grounded
    * - tt
      - 17.65, 17.15 dB
-     - 2.15, 2.21 dB
-     - 0.86, 1.51 %
+     - 1.89, 1.96 dB
+     - 0.91, 1.60 %
    * - slow_cold
      - 17.82, 17.09 dB
-     - 2.02, 2.10 dB
-     - 0.87, 1.66 %
+     - 1.76, 1.84 dB
+     - 0.92, 1.77 %
    * - slow_hot
      - 17.54, 16.74 dB
-     - 2.70, 2.81 dB
-     - 1.35, 2.52 %
+     - 2.48, 2.59 dB
+     - 1.42, 2.64 %
    * - fast_cold
      - 17.27, 16.95 dB
-     - 1.81, 1.86 dB
-     - 0.62, 1.08 %
+     - 1.54, 1.58 dB
+     - 0.66, 1.15 %
 
 Crossings
 ---------
@@ -688,8 +691,8 @@ Verification
      - the curves above and the Touchstone files
      - no
 
-The sign-off run of 07f2bda spent 1881 s on the spec rows and 312 s on the faults, 36 min 33 s in
-all on 8 cores with nothing else running; that of lna_core took 11 s once the layout was built.
+The sign-off run of 279bde6 spent 1557 s on the spec rows and 269 s on the faults, 30 min 26 s in
+all on 8 cores with nothing else running; that of lna_core (07f2bda) took 11 s once the layout was built.
 The whole ``.ci/run`` of a687f35, whose design is that of 07f2bda, took 38 min 56 s on a clean
 clone with 8 cores (1840 s on the spec rows and 306 s on the faults, SIGNOFF PASS on both
 configurations, 497 tests passed); that of the commit before the input shunt (68351ae) took

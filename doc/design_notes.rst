@@ -6,7 +6,8 @@ or of its fix comes from a ``signoff sim signoff/lna.toml`` run of the bench and
 beside it, made on the design of that time, and the design before a fix was never committed. The
 commit named with a figure is the one that recorded the failure and its fix. Figures of the
 design as it now stands come from the sign-off run, which is ``signoff run signoff/lna.toml`` in a
-clone of commit 07f2bda (extracted core, SIGNOFF PASS). Up to commit 7882ba7 every run was on the
+clone of commit 279bde6 (extracted core, SIGNOFF PASS), whose circuit and layout are those of
+commit 07f2bda. Up to commit 7882ba7 every run was on the
 schematic. From aac0aeb on, ``signoff sim`` runs the extracted core unless ``--schematic`` is
 given, and a figure names its netlist where it is known.
 

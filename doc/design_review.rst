@@ -11,9 +11,10 @@ R21 to R26 come from a review of the drawn and signed-off design, with review ru
 schematic and the extracted core, R27 to R31 from first-order estimates on the fourth revision of
 the plan, R32 from the main make target on a clean clone, R33 from two-tone transients beyond
 the recorded ones and scratch runs of the plan's levers, R34 and R35 from review runs on the
-extracted core of c20acb0, and R36 to R40 from first-order estimates on the fifth revision of the
-plan. A case whose fix begins with "Open" is not yet closed. The figures of the runs that
-cover each case stand in the README and the datasheet, with the run that made them.
+extracted core of c20acb0, R36 to R40 from first-order estimates on the fifth revision of the
+plan, and R41 from review runs on the extracted core of ae4986d. A case whose fix begins with
+"Open" is not yet closed. The figures of the runs that cover each case stand in the README and
+the datasheet, with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -438,3 +439,8 @@ cover each case stand in the README and the datasheet, with the run that made th
        spacings (record of b351e0d). No transient bench was added to CI.
      - The sign-off run's ``iip3_step`` at every corner (model on the extracted netlist), and the
        planted fault that drives the shunt switches from hg, which ``iip3_step`` catches.
+   * - R41
+     - Bench sources given temp=16.85 sat at 317 K, so every NF read 0.22 to 0.28 dB high.
+     - minor
+     - Each source's dtemp is 16.85 C less the circuit's temperature.
+     - Pad test fed from each bench's source at three temperatures.

@@ -44,18 +44,19 @@ device is sg13_lv, every resistor rppd and every capacitor cap_cmim.
 
 Worst value over the corners tt, slow_cold, slow_hot and fast_cold (and the 16 fixed-seed mismatch
 samples at tt where a row has them), from `signoff run signoff/lna.toml` in a clone of commit
-07f2bda on 2026-12-25, which ended SIGNOFF PASS. Every figure comes from the extracted layout of
-lna_core, simulated with its coils and testbench around it, except iip3_lg and iip3_step, which
-come from the model on the same extracted netlist, and the model's gain errors, which set the model
-against the extracted layout. The bench's hg and en drivers are the kit's inverter, extracted from
-the kit's layout as well. The datasheet gives the least, typical and greatest value of every row, the
-curves, the two-tone and compression records and the model beside the transistors.
+279bde6 on 2026-12-25, which ended SIGNOFF PASS. Its circuit and layout are those of commit 07f2bda.
+Every figure comes from the extracted layout of lna_core, simulated with its coils and testbench
+around it, except iip3_lg and iip3_step, which come from the model on the same extracted netlist,
+and the model's gain errors, which set the model against the extracted layout. The bench's hg and en
+drivers are the kit's inverter, extracted from the kit's layout as well. The datasheet gives the
+least, typical and greatest value of every row, the curves, the two-tone and compression records and
+the model beside the transistors.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | gain_hg | at least 14 dB | 17.27 dB | fast_cold |
-| nf_hg | at most 4.0 dB | 2.70 dB | slow_hot |
-| nf_hg_stretch | at most 3.0 dB at tt | 2.15 dB | tt |
+| nf_hg | at most 4.0 dB | 2.48 dB | slow_hot |
+| nf_hg_stretch | at most 3.0 dB at tt | 1.89 dB | tt |
 | gain_lg | at least 8 dB | 10.31 dB | fast_cold |
 | iip3_lg | at least -14 dBm | 1.66 dBm (model) | slow_cold |
 | iip3_step (own) | at least 0 dB | 0.98 dB (model) | slow_hot |
@@ -98,19 +99,19 @@ curves, the two-tone and compression records and the model beside the transistor
 | pin_pulldown (own) | at most 2 uA | 0.97 uA | fast_cold |
 | down_iref (record) | none | 102.0 to 103.7 uA | slow_hot, fast_cold |
 
-The model bench also prints the gain step between the modes at the pins (row gain_step, a
-record): 6.70 to 7.16 dB on the extracted layout. The start-up rows take the reference 1 us before
-and 1 us after the supply, with hg high from power-up (startup) and low (startup_lg), en rising
-with the supply and, in a case of its own, 1 us after the supply is up; startup_lg also powers up with hg
+The model bench also prints the gain step between the modes at the pins (row gain_step, a record):
+6.70 to 7.16 dB on the extracted layout. The start-up rows take the reference 1 us before and 1 us
+after the supply, with hg high from power-up (startup) and low (startup_lg), en rising with the
+supply and, in a case of its own, 1 us after the supply is up; startup_lg also powers up with hg
 open. In power-down the reference's current still flows into the iref pin (down_iref), so the
-reference must be switched off with en; the supply rows in power-down do not count it.
-startup_pin reads 0 when the pin stays below its settled value before the supply, as it does in
-high gain, where the start-up path holds it at the low-current bias. `signoff run
-signoff/lna_core.toml` on the same design ended SIGNOFF PASS: DRC clean, LVS match (86 devices,
-11 ports), the LEF view held to the layout (11 pins, size, no uncovered metal), a core area of
-39,770 um2, gain_hg_core 17.27 dB worst (fast_cold), and no LU.b or wide-line spacing violation
-from the own rule script. The paired nets' extracted wiring capacitances lie within 0.6 % of each
-other (Design notes, Matched redraw).
+reference must be switched off with en; the supply rows in power-down do not count it. startup_pin
+reads 0 when the pin stays below its settled value before the supply, as it does in high gain, where
+the start-up path holds it at the low-current bias. `signoff run signoff/lna_core.toml` on the same
+design (commit 07f2bda) ended SIGNOFF PASS: DRC clean, LVS match (86 devices, 11 ports), the LEF
+view held to the layout (11 pins, size, no uncovered metal), a core area of 39,770 um2, gain_hg_core
+17.27 dB worst (fast_cold), and no LU.b or wide-line spacing violation from the own rule script. The
+paired nets' extracted wiring capacitances lie within 0.6 % of each other (Design notes, Matched
+redraw).
 
 The four planted faults were caught in the same runs. The coupling tied to its own side in
 schematic and drawing alike dropped high-gain gain to 9.26 dB (slow_hot), Cx returned to vss in
@@ -169,10 +170,10 @@ crosscouple bench printed the following in the sign-off run.
 
 | Corner | Gain coupled, grounded | NF coupled, grounded | Cascode noise share coupled, grounded |
 |---|---|---|---|
-| tt | 17.65, 17.15 dB | 2.15, 2.21 dB | 0.86, 1.51 % |
-| slow_cold | 17.82, 17.09 dB | 2.02, 2.10 dB | 0.87, 1.66 % |
-| slow_hot | 17.54, 16.74 dB | 2.70, 2.81 dB | 1.35, 2.52 % |
-| fast_cold | 17.27, 16.95 dB | 1.81, 1.86 dB | 0.62, 1.08 % |
+| tt | 17.65, 17.15 dB | 1.89, 1.96 dB | 0.91, 1.60 % |
+| slow_cold | 17.82, 17.09 dB | 1.76, 1.84 dB | 0.92, 1.77 % |
+| slow_hot | 17.54, 16.74 dB | 2.48, 2.59 dB | 1.42, 2.64 % |
+| fast_cold | 17.27, 16.95 dB | 1.54, 1.58 dB | 0.66, 1.15 % |
 
 The crossing runs (`make crossings`, outside CI) are recorded in Crossing runs. They were not run
 again after the isolation of the cascode gate bias, the start-up mend and the input shunt. The
@@ -192,10 +193,12 @@ time of each bench on the extracted core is in Design notes (Bench times on the 
 | lna | circuit/lna.spice | the IP: lna_core with its gate (Q 15), source and load (Q 10) coils |
 
 The testbenches in bench/ are plain ngspice decks. Each drives the IP from a 100 ohm differential
-source at 290 K through an ideal balun, loads each output with 150 fF, drives hg and en each
-through a kit inverter and takes iref from a PMOS mirror of kit devices. The pins bench leaves hg
-or en open in two of its cases. measure/ turns what they write into
-figures, and tests/ checks those measurements against known answers.
+source through an ideal balun, loads each output with 150 fF, drives hg and en each through a kit
+inverter and takes iref from a PMOS mirror of kit devices. The noise bench holds the source's
+resistor at 290 K at every corner by its dtemp, and the ac, power, function, two-tone and
+compression benches hold theirs the same way. The pins bench leaves hg or en open in two of its
+cases. measure/ turns what they write into figures, and tests/ checks those measurements against
+known answers.
 
 ## Use
 
