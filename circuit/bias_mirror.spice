@@ -24,7 +24,8 @@ xmc1 c vcas f vss sg13_lv_nmos w=1u l=4u ng=1
 * take 25 to 30 um for the same drop
 xmf f en vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
-* start-up path, holds the pin at the low-current bias while vcas is low.
+* start-up path, holds the pin at the low-current bias while vcas is low on a
+* supply ramp within its delay below. on a slower ramp it lets go first.
 * m3r takes the reference current only once vcas nears 0.5 V, while a pmos
 * gated by vcas itself lets go near 0.2 V, and the reference would charge vb
 * 0.35 V high in between. the pmos gate therefore follows vcas through about

@@ -174,12 +174,15 @@ Bias reference
 The iref pin is the gate node vb of the wide-swing mirror, one gate-source voltage of the replica
 above vss. The reference source must deliver 100 uA into the pin with as little headroom to vdd
 as the row iref_headroom shows, which was least at slow_cold (0.366 V in the power bench of the
-sign-off run). vb reaches the input gates through rppd resistors, and the cascode bias
-vcas comes from a branch of its own from vdd, so the pin does not depend on vcas. While vcas is
-low, a start-up path holds the pin at the low-current bias, so a reference that arrives before
-the supply does not charge the input gates. The path is a diode that copies M1r and M1s together
-under a 32 um PMOS in triode, whose gate follows vcas through about 140 ns, so the path lets go
-only once the replica cascode conducts. Once vcas is up the PMOS is off.
+sign-off run). vb reaches the input gates through rppd resistors, and the cascode bias vcas comes
+from a branch of its own from vdd, so the pin does not depend on vcas. A start-up path sits on
+the pin: a diode that copies M1r and M1s together under a 32 um PMOS in triode, whose gate
+follows vcas through about 140 ns. On a supply ramp within the path's delay, such as the startup
+testbenches' 100 ns, the start-up path holds the pin at the low-current bias until the replica
+cascode conducts, so a reference that arrives first does not charge the input gates. On a slower
+supply ramp the path lets go first, and a live reference lifts the pin and the input gates above
+their settled bias, though not above the settled supply, until vcas is up. Once vcas is up the
+PMOS is off.
 
 The power figures count the 100 uA into the iref pin as
 drawn from vdd, and the power bench reads it as the reference's current beside the IP's own
@@ -255,24 +258,25 @@ figures.
 Power-up and mode change
 ------------------------
 
-The startup testbenches bring the reference up 1 us before and 1 us after the supply, with hg
-held high from power-up (startup) and held low (startup_lg), each through the kit inverter fed
-from the same supply. en is driven high by its own kit inverter, so it rises with the supply in
-those cases, and each bench has a case of its own in which en rises 1 us after the supply is up,
-with the reference up first. startup_lg powers up once more with hg left open, reference first. In the
-sign-off run, in every case and at every corner, the supply current after the supply arrived
-peaked at most 1.0004 times its settled value in high gain and 1.0000 times in low-current mode,
-hg open included (rows startup_peak, fast_cold, and startup_peak_lg). Before the supply the iref
-pin stayed below its settled value in high gain and at most 23.4 mV above it in low-current mode
-(startup_pin and startup_pin_lg, fast_cold). Neither input gate nor the pin rose above the settled
-supply (startup_overshoot, startup_overshoot_lg), and the supply current 1 us after both were up,
-or after en, lay within 0.0029 % of its final value (startup_settle_lg, slow_hot). After the mode
-pin rose or fell, driven by the kit inverter, the core current did not overshoot its new value
-(mode_overshoot) and lay within 0.0007 % of it from 1 us after the edge (mode_settle,
-fast_cold). In the pins testbench en falls, hg changes while the IP is down and en rises again,
-in both directions (Power-down). The function testbench runs a -30 dBm tone through power-up,
-high gain, low current and high gain again. Every window cleared its mode's gain limit by at least
-2.10 dB (function, fast_cold), with at most 52 mV of swing on either output (swing_max).
+The startup testbenches ramp the supply from 0 in 100 ns and bring the reference up 1 us before
+and 1 us after it, with hg held high from power-up (startup) and held low (startup_lg), each
+through the kit inverter fed from the same supply. en is driven high by its own kit inverter, so
+it rises with the supply in those cases, and each bench has a case of its own in which en rises
+1 us after the supply is up, with the reference up first. startup_lg powers up once more with hg
+left open, reference first. In the sign-off run, in every case and at every corner, the supply
+current after the supply arrived peaked at most 1.0004 times its settled value in high gain and
+1.0000 times in low-current mode, hg open included (rows startup_peak, fast_cold, and
+startup_peak_lg). Before the supply the iref pin stayed below its settled value in high gain and
+at most 23.4 mV above it in low-current mode (startup_pin and startup_pin_lg, fast_cold). Neither
+input gate nor the pin rose above the settled supply (startup_overshoot, startup_overshoot_lg),
+and the supply current 1 us after both were up, or after en, lay within 0.0029 % of its final
+value (startup_settle_lg, slow_hot). After the mode pin rose or fell, driven by the kit inverter,
+the core current did not overshoot its new value (mode_overshoot) and lay within 0.0007 % of it
+from 1 us after the edge (mode_settle, fast_cold). In the pins testbench en falls, hg changes
+while the IP is down and en rises again, in both directions (Power-down). The function testbench
+runs a -30 dBm tone through power-up, high gain, low current and high gain again. Every window
+cleared its mode's gain limit by at least 2.10 dB (function, fast_cold), with at most 52 mV of
+swing on either output (swing_max).
 
 Linearity
 ---------

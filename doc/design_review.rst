@@ -12,8 +12,8 @@ schematic and the extracted core, R27 to R31 from first-order estimates on the f
 the plan, R32 from the main make target on a clean clone, R33 from two-tone transients beyond
 the recorded ones and scratch runs of the plan's levers, R34 and R35 from review runs on the
 extracted core of c20acb0, R36 to R40 from first-order estimates on the fifth revision of the
-plan, and R41 from review runs on the extracted core of ae4986d. A case whose fix begins with
-"Open" is not yet closed. The figures of the runs that cover each case stand in the README and
+plan, and R41 and R42 from review runs on the extracted core of ae4986d. A case whose fix begins
+with "Open" is not yet closed. The figures of the runs that cover each case stand in the README and
 the datasheet, with the run that made them.
 
 .. list-table::
@@ -444,3 +444,9 @@ the datasheet, with the run that made them.
      - minor
      - Each source's dtemp is 16.85 C less the circuit's temperature.
      - Pad test fed from each bench's source at three temperatures.
+   * - R42
+     - On slow supply ramps the start-up path lets go before vcas is up; a live reference lifts pin
+       and M1 gates above settled bias.
+     - minor
+     - None; the datasheet states the ramp.
+     - Not covered; benches ramp in 100 ns.

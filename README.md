@@ -104,14 +104,14 @@ The model bench also prints the gain step between the modes at the pins (row gai
 after the supply, with hg high from power-up (startup) and low (startup_lg), en rising with the
 supply and, in a case of its own, 1 us after the supply is up; startup_lg also powers up with hg
 open. In power-down the reference's current still flows into the iref pin (down_iref), so the
-reference must be switched off with en; the supply rows in power-down do not count it. startup_pin
-reads 0 when the pin stays below its settled value before the supply, as it does in high gain, where
-the start-up path holds it at the low-current bias. `signoff run signoff/lna_core.toml` on the same
-design (commit 07f2bda) ended SIGNOFF PASS: DRC clean, LVS match (86 devices, 11 ports), the LEF
-view held to the layout (11 pins, size, no uncovered metal), a core area of 39,770 um2, gain_hg_core
-17.27 dB worst (fast_cold), and no LU.b or wide-line spacing violation from the own rule script. The
-paired nets' extracted wiring capacitances lie within 0.6 % of each other (Design notes, Matched
-redraw).
+reference must be switched off with en; the supply rows in power-down do not count it. On the
+testbenches' 100 ns supply ramp, startup_pin reads 0 when the pin stays below its settled value
+before the supply, as it does in high gain, where the start-up path holds it at the low-current bias
+on such a ramp. `signoff run signoff/lna_core.toml` on the same design (commit 07f2bda) ended
+SIGNOFF PASS: DRC clean, LVS match (86 devices, 11 ports), the LEF view held to the layout (11 pins,
+size, no uncovered metal), a core area of 39,770 um2, gain_hg_core 17.27 dB worst (fast_cold), and
+no LU.b or wide-line spacing violation from the own rule script. The paired nets' extracted wiring
+capacitances lie within 0.6 % of each other (Design notes, Matched redraw).
 
 The four planted faults were caught in the same runs. The coupling tied to its own side in
 schematic and drawing alike dropped high-gain gain to 9.26 dB (slow_hot), Cx returned to vss in
