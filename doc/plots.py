@@ -27,10 +27,18 @@ LIMITS = ROOT / "signoff" / "lna.limits.toml"
 RUN = Path("build/plots/sim")
 LOG = Path("build/plots/sim.log")
 OUTPUT = ROOT / "doc"
-BENCHES = ("ac", "noise", "sparam", "model")
 # each picture and the benches that it is drawn from
 PICTURES = {"gain": ("ac", "model"), "noise": ("noise", "model"), "s11": ("sparam",), "stability": ("sparam",),
             "twotone": ()}
+BENCHES = ("ac", "noise", "sparam", "model")
+
+
+def benches_for(only):
+    """The benches that the chosen pictures are drawn from, in the order of BENCHES."""
+    unknown = [name for name in only if name not in PICTURES]
+    if unknown or not only:
+        raise MeasureError(f"pictures {' '.join(unknown) or '(none)'}: one or more of {' '.join(PICTURES)} expected")
+    return [bench for bench in BENCHES if any(bench in PICTURES[name] for name in only)]
 
 # the two-tone record of make twotone, on the extracted core in the low-current mode at tt, and the model beside it
 TWOTONE = Path("build/twotone")
@@ -54,14 +62,14 @@ EMPTY_BIN_V = 1e-12
 
 # run
 
-def simulate():
+def simulate(benches=BENCHES):
     if shutil.which("signoff") is None:
         raise MeasureError("signoff is not on the path")
 
     # the post commands call python3, which must be the one that has numpy
     environment = dict(os.environ)
     environment["PATH"] = f"{Path(sys.executable).parent}{os.pathsep}{environment.get('PATH', '')}"
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", CORNER, "--samples", "0", "-j", "2",
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", CORNER, "--samples", "0", "-j", "2",
                "--out", str(RUN)]
     (ROOT / LOG).parent.mkdir(parents=True, exist_ok=True)
     with open(ROOT / LOG, "w") as log:
@@ -345,11 +353,8 @@ def plot_stability(curves, limits, title, path):
 
 def plot_run(run, output=OUTPUT, limits_path=LIMITS, twotone_run=None,
              comparison=ROOT / TWOTONE / "comparison.csv", only=tuple(PICTURES)):
-    unknown = [name for name in only if name not in PICTURES]
-    if unknown or not only:
-        raise MeasureError(f"pictures {' '.join(unknown) or '(none)'}: one or more of {' '.join(PICTURES)} expected")
+    needed = benches_for(only)
     limits = read_limits(limits_path)
-    needed = [bench for bench in BENCHES if any(bench in PICTURES[name] for name in only)]
     folders = {bench: bench_folder(run, bench) for bench in needed}
     titles = {bench: run_title(folder) for bench, folder in folders.items()}
     for bench, title in titles.items():
@@ -517,7 +522,12 @@ def main():
         parser.add_argument("--only", nargs="+", choices=list(PICTURES), default=list(PICTURES),
                             help="the pictures to draw")
         arguments = parser.parse_args()
-        run = Path(arguments.run) if arguments.run else simulate()
+        # the two-tone picture alone reads the record of make twotone and simulates nothing
+        benches = benches_for(arguments.only)
+        if arguments.run:
+            run = Path(arguments.run)
+        else:
+            run = simulate(benches) if benches else None
         for path in plot_run(run, only=arguments.only):
             print(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
     guarded("doc/plots.py", draw, strict=False)

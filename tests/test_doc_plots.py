@@ -204,6 +204,17 @@ def test_unknown_picture_fails(tmp_path, write_wrdata, only, reason):
         plots.plot_run(tmp_path / "run", tmp_path, only=only)
 
 
+@pytest.mark.parametrize("only, benches", [
+    (("noise",), ["noise", "model"]),
+    (("noise", "gain"), ["ac", "noise", "model"]),
+    (("gain", "noise"), ["ac", "noise", "model"]),
+    (("stability", "s11"), ["sparam"]),
+    (("twotone",), []),
+])
+def test_benches_for_pictures(only, benches):
+    assert plots.benches_for(only) == benches
+
+
 def test_command_from_missing_run_fails(tmp_path):
     completed = subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), "--run", str(tmp_path / "none"),
                                 "--only", "noise"], cwd=ROOT, capture_output=True, text=True, timeout=60)
